@@ -3,21 +3,27 @@ CONFIG := signoff/catro.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all sim test unit signoff clean
+.PHONY: all sim test unit deps crossings clean
 
 all: rtl
 
 include mk/logic.mk
 
-sim: rtl
+sim: deps rtl
 	$(SIGNOFF) sim $(CONFIG) sine --corner tt_1v80_27c
 	$(PYTHON) -m catro.codes build/signoff/catro.sim.sine/spec/sine/tt_1v80_27c/converter.txt
 
-unit:
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+unit: deps
 	$(PYTHON) -m pytest -q tests
 
 test: unit rtl
 	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+
+crossings: rtl
+	$(PYTHON) tools/crossings.py
 
 clean:
 	rm -rf build spec

@@ -1,5 +1,5 @@
 * catro encoded phase against the rings' own tap crossings, one mismatch sample
-.param stop=200n
+.param stop=150n
 
 * input, 0.9 V common mode
 vinp inp_source 0 {0.9 + vdiff/2}

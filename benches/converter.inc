@@ -17,12 +17,20 @@ iref vdd_bench iref 10u
 vclk clk_source 0 pulse(0 {vdd} 2n 100p 100p 3.025n 6.25n)
 xclkdrv clk_source 0 0 vdd_bench vdd_bench clk sky130_fd_sc_hd__clkbuf_4
 
-* reset released at 20 ns, normal mode
-vrst rst_b 0 pwl(0 0 20n 0 20.1n {vdd})
+* reset released at 10 ns, normal mode
+vrst rst_b 0 pwl(0 0 10n 0 10.1n {vdd})
 vtest test 0 0
 vwin win_long 0 0
 
 xcore vdd 0 inp inn iref clk en clr_b ph_p0 ph_p1 ph_p2 ph_p3 ph_p4 ph_p5 ph_p6 ph_p7 ph_p8 ph_p9 ph_p10 ph_p11 ph_p12 ph_p13 ph_p14 ph_n0 ph_n1 ph_n2 ph_n3 ph_n4 ph_n5 ph_n6 ph_n7 ph_n8 ph_n9 ph_n10 ph_n11 ph_n12 ph_n13 ph_n14 gs_p0 gs_p1 gs_p2 hs_p gs_n0 gs_n1 gs_n2 hs_n ens_p ens_n ch_p3 ch_p4 ch_p5 ch_p6 ch_p7 ch_p8 ch_p9 ch_p10 ch_p11 ch_n3 ch_n4 ch_n5 ch_n6 ch_n7 ch_n8 ch_n9 ch_n10 ch_n11 catro_core
+
+* the rings start from alternate levels on their nodes, so no run waits for them to start
+.ic v(xcore.xring_p.n0)={0} v(xcore.xring_p.n1)={vdd} v(xcore.xring_p.n2)={0} v(xcore.xring_p.n3)={vdd} v(xcore.xring_p.n4)={0}
++ v(xcore.xring_p.n5)={vdd} v(xcore.xring_p.n6)={0} v(xcore.xring_p.n7)={vdd} v(xcore.xring_p.n8)={0} v(xcore.xring_p.n9)={vdd}
++ v(xcore.xring_p.n10)={0} v(xcore.xring_p.n11)={vdd} v(xcore.xring_p.n12)={0} v(xcore.xring_p.n13)={vdd} v(xcore.xring_p.n14)={0}
++ v(xcore.xring_n.n0)={0} v(xcore.xring_n.n1)={vdd} v(xcore.xring_n.n2)={0} v(xcore.xring_n.n3)={vdd} v(xcore.xring_n.n4)={0}
++ v(xcore.xring_n.n5)={vdd} v(xcore.xring_n.n6)={0} v(xcore.xring_n.n7)={vdd} v(xcore.xring_n.n8)={0} v(xcore.xring_n.n9)={vdd}
++ v(xcore.xring_n.n10)={0} v(xcore.xring_n.n11)={vdd} v(xcore.xring_n.n12)={0} v(xcore.xring_n.n13)={vdd} v(xcore.xring_n.n14)={0}
 
 * logic in d_cosim
 abridge_in [clk rst_b test win_long ph_p0 ph_p1 ph_p2 ph_p3 ph_p4 ph_p5 ph_p6 ph_p7 ph_p8 ph_p9 ph_p10 ph_p11 ph_p12 ph_p13 ph_p14 ph_n0 ph_n1 ph_n2 ph_n3 ph_n4 ph_n5 ph_n6 ph_n7 ph_n8 ph_n9 ph_n10 ph_n11 ph_n12 ph_n13 ph_n14 gs_p0 gs_p1 gs_p2 hs_p gs_n0 gs_n1 gs_n2 hs_n ens_p ens_n ch_p3 ch_p4 ch_p5 ch_p6 ch_p7 ch_p8 ch_p9 ch_p10 ch_p11 ch_n3 ch_n4 ch_n5 ch_n6 ch_n7 ch_n8 ch_n9 ch_n10 ch_n11] [d_clk d_rst_b d_test d_win_long d_ph_p0 d_ph_p1 d_ph_p2 d_ph_p3 d_ph_p4 d_ph_p5 d_ph_p6 d_ph_p7 d_ph_p8 d_ph_p9 d_ph_p10 d_ph_p11 d_ph_p12 d_ph_p13 d_ph_p14 d_ph_n0 d_ph_n1 d_ph_n2 d_ph_n3 d_ph_n4 d_ph_n5 d_ph_n6 d_ph_n7 d_ph_n8 d_ph_n9 d_ph_n10 d_ph_n11 d_ph_n12 d_ph_n13 d_ph_n14 d_gs_p0 d_gs_p1 d_gs_p2 d_hs_p d_gs_n0 d_gs_n1 d_gs_n2 d_hs_n d_ens_p d_ens_n d_ch_p3 d_ch_p4 d_ch_p5 d_ch_p6 d_ch_p7 d_ch_p8 d_ch_p9 d_ch_p10 d_ch_p11 d_ch_n3 d_ch_n4 d_ch_n5 d_ch_n6 d_ch_n7 d_ch_n8 d_ch_n9 d_ch_n10 d_ch_n11] bridge_in

@@ -11,36 +11,14 @@ VINN INN_SRC 0 0.9
 RINP INP_SRC INP 200
 RINN INN_SRC INN 200
 
-* 160 MHz sample clock with kit edges
-VCLK CLK_SRC 0 pulse(0 {vdd} 1n 100p 100p 3.025n 6.25n)
-XCLK CLK_SRC VSS VSS VDD VDD CLK sky130_fd_sc_hd__clkinv_2
-
-* transconductor and rings
+* transconductor and rings, taps loaded as in the converter
 XGM VDD VSS INP INN IREF ICTLP ICTLN catro_gm
-XRP VDD VSS ICTLP TP0 TP1 TP2 TP3 TP4 TP5 TP6 TP7 TP8 TP9 TP10 TP11 TP12 TP13 TP14 TCP TFP catro_ring
-XRN VDD VSS ICTLN TN0 TN1 TN2 TN3 TN4 TN5 TN6 TN7 TN8 TN9 TN10 TN11 TN12 TN13 TN14 TCN TFN catro_ring
+XRP VDD VSS ICTLP T_P0 T_P1 T_P2 T_P3 T_P4 T_P5 T_P6 T_P7 T_P8 T_P9 T_P10 T_P11 T_P12 T_P13 T_P14 TC_P TF_P catro_ring
+XRN VDD VSS ICTLN T_N0 T_N1 T_N2 T_N3 T_N4 T_N5 T_N6 T_N7 T_N8 T_N9 T_N10 T_N11 T_N12 T_N13 T_N14 TC_N TF_N catro_ring
+.include $ROOT/benches/tap_loads.inc
+.include $ROOT/benches/clock_loads.inc
 
-* samplers
-XSP VDD VSS CLK TP0 TP1 TP2 TP3 TP4 TP5 TP6 TP7 TP8 TP9 TP10 TP11 TP12 TP13 TP14
-+ PP0 PP1 PP2 PP3 PP4 PP5 PP6 PP7 PP8 PP9 PP10 PP11 PP12 PP13 PP14 catro_sampler
-XSN VDD VSS CLK TN0 TN1 TN2 TN3 TN4 TN5 TN6 TN7 TN8 TN9 TN10 TN11 TN12 TN13 TN14
-+ PN0 PN1 PN2 PN3 PN4 PN5 PN6 PN7 PN8 PN9 PN10 PN11 PN12 PN13 PN14 catro_sampler
-
-* counter clock pins on TC, fine flop on TF
-XCP0 TCP VSS VDD VSS VSS VDD VDD QCP0 sky130_fd_sc_hd__dfrtp_1
-XCP1 TCP VSS VDD VSS VSS VDD VDD QCP1 sky130_fd_sc_hd__dfrtp_1
-XCP2 TCP VSS VDD VSS VSS VDD VDD QCP2 sky130_fd_sc_hd__dfrtp_1
-XCP3 TCP VSS VDD VSS VSS VDD VDD QCP3 sky130_fd_sc_hd__dfrtp_1
-XCP4 TCP VSS VDD VSS VSS VDD VDD QCP4 sky130_fd_sc_hd__dfrtp_1
-XFP TFP VSS VDD VSS VSS VDD VDD QFP sky130_fd_sc_hd__dfrtp_1
-XCN0 TCN VSS VDD VSS VSS VDD VDD QCN0 sky130_fd_sc_hd__dfrtp_1
-XCN1 TCN VSS VDD VSS VSS VDD VDD QCN1 sky130_fd_sc_hd__dfrtp_1
-XCN2 TCN VSS VDD VSS VSS VDD VDD QCN2 sky130_fd_sc_hd__dfrtp_1
-XCN3 TCN VSS VDD VSS VSS VDD VDD QCN3 sky130_fd_sc_hd__dfrtp_1
-XCN4 TCN VSS VDD VSS VSS VDD VDD QCN4 sky130_fd_sc_hd__dfrtp_1
-XFN TFN VSS VDD VSS VSS VDD VDD QFN sky130_fd_sc_hd__dfrtp_1
-
-.save v(vdd) v(tp0) v(tn0)
+.save v(vdd) v(t_p0) v(t_n0)
 
 .control
 set num_threads=1
@@ -51,7 +29,7 @@ tran 20p 150n
 let high = 0.9 * v(vdd)[length(v(vdd)) - 1]
 let low = 0.1 * v(vdd)[length(v(vdd)) - 1]
 set start = 0
-foreach ring tp0 tn0
+foreach ring t_p0 t_n0
   let n = length(v($ring))
   let above = v($ring) gt $&high
   let below = v($ring) lt $&low

@@ -6,7 +6,7 @@ from .converter import core_names, phase_error, ring_samples
 from .report import environment, figure, run
 from .waves import WaveError, crossings, read_table
 
-SETTLE = 40e-9
+SETTLE = 20e-9
 
 
 def frequency(table, ring, vdd):

@@ -7,6 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 from .converter import code_error, core_names, garbled_count, mean_current_ma, ring_samples
 from .report import environment, figure, run
+from .tuning import differential, harmonics, write_knots
 from .waves import WaveError, crossings, read_table
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -14,11 +15,14 @@ KIT_CELL = re.compile(r"\b(sky130_fd_sc_hd__\w+)")
 INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.I)
 LEVELS = (-0.35, -0.15, 0.05, 0.25, 0.35)
 KNOTS = tuple(round(-0.4 + 0.1 * step, 1) for step in range(9))
-SETTLE = 40e-9
+SETTLE = 20e-9
 STEP = "10p"
 KNOT_DWELL = 50e-9
 KNOT_SETTLE = 15e-9
 PARALLEL = 3
+
+# the model-agreement row takes the mean code over 32 samples
+SAMPLES = 32
 
 
 def inline(path):
@@ -69,7 +73,7 @@ def level_deck(header, netlist, vdiff):
         f"* catro whole converter at {vdiff * 1e3:+.0f} mV",
         f".include {header}",
         f".include {netlist}",
-        ".param stop=200n",
+        ".param stop=256n",
         f"vinp inp_source 0 {0.9 + vdiff / 2:.4f}",
         f"vinn inn_source 0 {0.9 - vdiff / 2:.4f}",
         inline(os.path.join(ROOT, "benches", "converter.inc")).replace("converter.txt", f"{level_name(vdiff)}.txt"),
@@ -107,7 +111,7 @@ def knot_deck(header, netlist):
         "run",
         "rusage everything",
         "linearize",
-        "wrdata knots.txt t_p0 t_n0",
+        "wrdata staircase.txt t_p0 t_n0",
         ".endc",
         ".end", ""])
 
@@ -168,8 +172,13 @@ def main():
     after = os.times()
     figure("cpu_s", after.children_user + after.children_system - before.children_user - before.children_system)
 
-    for level, frequency_p, frequency_n in knot_frequencies(core_names(read_table(os.path.join(folder, "knots.txt"))), vdd):
+    knots = knot_frequencies(core_names(read_table(os.path.join(folder, "staircase.txt"))), vdd)
+    for level, frequency_p, frequency_n in knots:
         print(f"knot {level:+.1f} V: ring P {frequency_p:.1f} MHz, ring N {frequency_n:.1f} MHz")
+    write_knots(os.path.join(folder, "knots.txt"), knots)
+    hd3, hd5 = harmonics(*differential(knots))
+    figure("hd3_dbc", hd3)
+    figure("hd5_dbc", hd5)
 
     for vdiff in LEVELS:
         name = level_name(vdiff)
@@ -177,6 +186,9 @@ def main():
         garbled = 0
         for ring in ("p", "n"):
             samples = ring_samples(table, ring, vdd, SETTLE)
+            if len(samples) < SAMPLES:
+                raise WaveError(f"{name} ring {ring}: {len(samples)} samples, the mean code needs {SAMPLES}")
+            samples = samples[:SAMPLES]
             figure("code_error_lsb", code_error(samples))
             print(f"{name} ring {ring}: {len(samples)} samples, mean code "
                   f"{sum(s['advance'] for s in samples) / len(samples):.2f} LSB")

@@ -6,7 +6,7 @@ from .converter import core_names, code_error, garbled_count, ring_samples
 from .report import environment, figure, run
 from .waves import read_table
 
-SETTLE = 40e-9
+SETTLE = 20e-9
 
 
 def main():

@@ -2,9 +2,13 @@ Design review
 =============
 
 The architecture was reviewed before design work by reviewers who had no part
-in it and were given only the specification and the plan. A second reading of
-the plan and the specification added the last finding. Each finding below was
-shown with a concrete failing case. The table gives the case, its severity,
+in it and were given only the specification and the plan (findings 1 to 8).
+After the first cut, the plan's changes (tuning linearity, the ring's own
+configuration, the bench budget) were reviewed again by a reviewer who had no
+part in them and was given the specification, the plan, the ring's locked
+limits and the first cut's knots and CPU times (findings 9 to 13). The first
+cut's own knots gave the last finding. Each finding below was shown with a
+concrete failing case. The table gives the case, its severity,
 the fix that the design carries, and the test or run that covers it.
 
 .. list-table::
@@ -87,18 +91,71 @@ the fix that the design carries, and the test or run that covers it.
      - startup simulates 150 ns.
      - ring_startup row at every corner.
    * - 9
-     - With HF clocked by tap 5 through the same driver, flop and sample flop
-       as the Gray bits, its copy at ss_1v62_m40c and 350 MHz (count delay
-       13 LSB) is visible only at phase 33. A sample at phase 1 then sees a
-       stale GS and a flag that is also one cycle old, the rule adds nothing,
-       and the code is 30 LSB low, then 30 LSB high. The flag needs a delay
-       under 10 LSB, or 8 LSB with the encoder's error.
+     - The plan described the flag as copied on T5 with only the count delay
+       limited. HF's own delay is close to the count's, and a flag still old
+       at the next rising edge of T0 gives no correction, so the flag must
+       land within 8 LSB. At ss_1v62_m40c (1.24 ns) that holds only up to
+       about 215 MHz, while the first-cut ring reaches 298 MHz there.
      - serious
      - The counter's sample flops take GS and HS on a copy of CLK delayed by
-       a replica of the count path (the same clock buffer, then a flop's
-       clock-to-output), so the remaining stale window is 0 to 6 LSB. The
-       phase join adds one when p is below 17 and the parities are equal,
-       and subtracts one when p is at least 28 and they differ.
-     - counter bench (count and flag windows at every corner, own rows of
-       the configuration). Exhaustive phase-join test over the new windows.
-       The dc bench at +350 mV at ss_1v62_m40c.
+       a replica of the count path (the sampler's clock buffer, a toggling
+       flop and an XOR), so the stale window of the count is 0 to 6 LSB and
+       the flag lands -1 to 6 LSB after T5. The phase join adds one when p
+       is below 17 and the parities are equal, and subtracts one when p is
+       at least 28 and they differ. Both windows grow with the ring's top
+       frequency.
+     - count_window and flag_window rows of the counter bench at every
+       corner, with stand-in taps at or above the fastest ring of the corner
+       (350 MHz at ss_1v62_m40c, 450 MHz elsewhere). Exhaustive phase-join
+       test over the windows. The dc bench at +350 mV at ss_1v62_m40c.
+   * - 10
+     - With the model bench, dc at 32 samples, the flow and four faults added
+       to the first cut's 513 CPU minutes, the plan came to about 980 CPU
+       minutes, near 116 minutes of wall time, before extraction. A fault
+       aimed at dc or testmode would take the run past CI's 120 minutes.
+     - serious
+     - The rings start from an initial condition wherever start-up is not
+       the subject, the reset is released at 10 ns and the runs settle for
+       20 ns, each fault is aimed at the cheapest row that catches it, and
+       each step is checked against a finer one.
+     - Wall time and each bench's CPU time, printed by CI on every run.
+   * - 11
+     - The ring-alone start-up row was to run at the least current that the
+       transconductor delivers at any corner (about 6 to 7.5 uA, ring P at
+       -400 mV at ss). At ff the same current gives 13 to 22 MHz or no
+       oscillation at all, so the row would fail at ff for a current the
+       ring never sees there.
+     - serious
+     - The row runs at a current no higher than the least that the
+       transconductor delivers at that corner, read from that corner's span
+       run and recorded beside the bench.
+     - ring_startup_alone at every corner in the ring's own configuration.
+   * - 12
+     - Every CI run measures ring N's knots as the exact mirror of ring P's,
+       so the model's second harmonic is zero and the -56 dBc budget line
+       has no check. A 2% mismatch of the rings' slopes gives -56 dBc at tt
+       with the first cut's curvature, and 5% gives -48 dBc.
+     - moderate
+     - ``make mismatch-sndr`` runs the model on both rings' own knots from the
+       8 fixed-seed mismatch samples at typical, outside CI.
+     - That target's recorded result in the datasheet (with the model, not
+       built yet and listed as open).
+   * - 13
+     - The plan called ff nearly free of third harmonic on three sparse
+       ring-alone points, but the first cut's ff knots give -43 dBc at
+       -6 dBFS, and cubics through other sets of the same points give -42 to
+       -71 dBc.
+     - moderate
+     - ff binds as much as ss. The ring alone is swept in steps of 2 to 5 uA
+       at every corner before the current ranges are chosen.
+     - tuning_hd3 and tuning_hd5 rows of dc at every corner. The ring curve
+       bench of the ring's own configuration.
+   * - 14
+     - The first cut's differential tuning fP - fN gave a third harmonic of
+       -38 dBc at -6 dBFS at tt_1v80_27c (-36 dBc at ss_1v62_m40c, -43 dBc
+       at ff_1v98_85c) on the knots of its signoff run (commit ce1cec2),
+       against a -52 dBc budget, which alone would sink the SNDR row.
+     - serious
+     - A faster ring with each corner's current range on the straight part
+       of its own curve (see the design notes).
+     - tuning_hd3 and tuning_hd5 rows of dc at every corner.

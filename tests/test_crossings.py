@@ -1,0 +1,45 @@
+import importlib.util
+import os
+
+import pytest
+
+path = os.path.join(os.path.dirname(os.path.dirname(__file__)), "tools", "crossings.py")
+spec = importlib.util.spec_from_file_location("crossings", path)
+crossings = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(crossings)
+
+OUTPUT = """span ff_1v62_85c: span_p_mhz=225.4, span_n_mhz=225.83, fmin_p_mhz=59.1, fmin_n_mhz=61.2
+Not a sign-off. Schematic of catro_gm; runs in build/crossings/span.ff_1v62_85c/spec
+"""
+
+
+def test_result_line_known_answer():
+    figures = crossings.parse_result(OUTPUT, "span", "ff_1v62_85c")
+    assert figures == {"span_p_mhz": 225.4, "span_n_mhz": 225.83, "fmin_p_mhz": 59.1, "fmin_n_mhz": 61.2}
+
+
+def test_result_line_of_another_corner_is_not_taken():
+    with pytest.raises(crossings.CrossingError, match="no result line"):
+        crossings.parse_result(OUTPUT, "span", "ss_1v98_m40c")
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(crossings.CrossingError, match="unparsed"):
+        crossings.parse_result("span ff_1v62_85c: span_p_mhz=2x5\n", "span", "ff_1v62_85c")
+
+
+def test_verdict_both_sides():
+    assert crossings.verdict(59.1, 60, None) == "missed"
+    assert crossings.verdict(61.2, 60, None) == "met"
+    assert crossings.verdict(101, None, 100) == "missed"
+    assert crossings.verdict(99, None, 100) == "met"
+    assert crossings.verdict(-1.5, -1, 6) == "missed"
+    assert crossings.verdict(6.5, -1, 6) == "missed"
+
+
+def test_report_lists_failed_runs():
+    text = crossings.report([("span", "ff_1v62_85c", {"fmin_p_mhz": 59.1}, None),
+                             ("counter", "ss_1v98_m40c", {}, "no result line")], "abc1234")
+    assert "abc1234" in text
+    assert "missed" in text
+    assert "counter at ss_1v98_m40c: no result line" in text

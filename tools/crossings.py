@@ -1,0 +1,138 @@
+"""Each block's shortest bench at the crossings of the specification's ranges, written to doc/crossings.rst.
+
+Usage: python3 tools/crossings.py [OUT_FOLDER]. Runs outside CI (make crossings).
+"""
+
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+CROSSINGS = (
+    ("ss_1v98_m40c", "ss", 1.98, -40, "high", "slow transistors, cold, highest supply"),
+    ("ff_1v62_85c", "ff", 1.62, 85, "low", "fast transistors, hot, lowest supply"),
+    ("ss_1v62_m40c_low_rc", "ss", 1.62, -40, "low", "slow transistors with low resistors and capacitors"),
+    ("ff_1v98_85c_high_rc", "ff", 1.98, 85, "high", "fast transistors with high resistors and capacitors"),
+)
+
+# the shortest bench that holds each block: transconductor, rings and samplers; start-up; counter
+BENCHES = ("gm_dc", "span", "startup", "counter")
+PARALLEL = 4
+RESULT = re.compile(r"^(\w+) (\S+?)(?: \S+=\S+)*: (.*)$")
+FIGURE = re.compile(r"^(\w+)=(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)$")
+
+
+class CrossingError(Exception):
+    pass
+
+
+def config_text():
+    lines = ['include = "signoff/catro.toml"', ""]
+    for name, process, vdd, temp, passives, _ in CROSSINGS:
+        lines += ["[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd}",
+                  f"temp = {temp}", f'res = "{passives}"', f'cap = "{passives}"', ""]
+    return "\n".join(lines)
+
+
+def parse_result(text, bench, corner):
+    """Figures of one `signoff sim` run from its summary line."""
+    for line in text.splitlines():
+        match = RESULT.match(line.strip())
+        if match and match.group(1) == bench and match.group(2) == corner:
+            figures = {}
+            for item in match.group(3).split(", "):
+                field = FIGURE.match(item.strip())
+                if not field:
+                    raise CrossingError(f"{bench} {corner}: unparsed figure '{item.strip()}'")
+                figures[field.group(1)] = float(field.group(2))
+            if not figures:
+                raise CrossingError(f"{bench} {corner}: no figures")
+            return figures
+    raise CrossingError(f"{bench} {corner}: no result line")
+
+
+def limits():
+    """min and max of every row, by bench figure, from the configuration and its locked limits."""
+    rows = {}
+    for path in ("signoff/catro.limits.toml", "signoff/catro.toml"):
+        with open(os.path.join(ROOT, path), "rb") as handle:
+            for spec in tomllib.load(handle).get("spec", []):
+                if spec.get("stretch") or "corners" in spec or "samples" in spec:
+                    continue
+                rows.setdefault(spec["figure"], []).append((spec["name"], spec.get("min"), spec.get("max")))
+    return rows
+
+
+def verdict(value, low, high):
+    if low is not None and value < low:
+        return "missed"
+    if high is not None and value > high:
+        return "missed"
+    return "met"
+
+
+def simulate(config, out, bench, corner):
+    folder = os.path.join(out, f"{bench}.{corner}")
+    result = subprocess.run(["signoff", "sim", config, bench, "--corner", corner, "--out", folder],
+                            cwd=ROOT, capture_output=True, text=True)
+    try:
+        return bench, corner, parse_result(result.stdout, bench, corner), None
+    except CrossingError as error:
+        tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
+        return bench, corner, {}, f"{error} ({' / '.join(tail)})"
+
+
+def report(results, commit):
+    rows = limits()
+    lines = ["Crossings", "=========", "",
+             "Each block's shortest bench was run once at the crossings that the specification's supply and",
+             "temperature ranges allow, outside CI, by ``make crossings`` (tools/crossings.py), on commit",
+             f"{commit}, with the converter's configuration at that commit.", "",
+             ".. list-table:: Crossings", "   :header-rows: 1", "", "   * - crossing", "     - conditions"]
+    for name, process, vdd, temp, passives, words in CROSSINGS:
+        lines += [f"   * - {name}", f"     - {words} ({process}, {vdd} V, {temp} C, {passives} R and C)"]
+    lines += ["", ".. list-table:: Results", "   :header-rows: 1", "",
+              "   * - crossing", "     - bench", "     - figure", "     - value", "     - row", "     - limit",
+              "     - result"]
+    failures = []
+    for bench, corner, figures, error in results:
+        if error:
+            failures.append(f"{bench} at {corner}: {error}")
+            lines += [f"   * - {corner}", f"     - {bench}", "     - ", "     - ", "     - ", "     - ",
+                      "     - failed to run"]
+            continue
+        for name, value in figures.items():
+            for row, low, high in rows.get(f"{bench}.{name}", [("", None, None)]):
+                limit = " ".join(part for part in (f"min {low:g}" if low is not None else "",
+                                                   f"max {high:g}" if high is not None else "") if part)
+                result = verdict(value, low, high) if row else ""
+                lines += [f"   * - {corner}", f"     - {bench}", f"     - {name}", f"     - {value:g}",
+                          f"     - {row}", f"     - {limit}", f"     - {result}"]
+    if failures:
+        lines += ["", "Runs that failed:", ""] + [f"- {line}" for line in failures]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    out = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "crossings")
+    os.makedirs(out, exist_ok=True)
+    config = os.path.join(out, "crossings.toml")
+    with open(config, "w") as handle:
+        handle.write(config_text())
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip() or "unknown"
+    jobs = [(bench, corner[0]) for corner in CROSSINGS for bench in BENCHES]
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        results = list(pool.map(lambda job: simulate(config, out, *job), jobs))
+    with open(os.path.join(ROOT, "doc", "crossings.rst"), "w") as handle:
+        handle.write(report(results, commit))
+    for bench, corner, figures, error in results:
+        print(f"{bench} {corner}: {error or figures}")
+
+
+if __name__ == "__main__":
+    main()

@@ -8,6 +8,7 @@ PYTHON ?= python3
 all: rtl
 
 include mk/logic.mk
+include mk/layout.mk
 
 sim: deps rtl
 	$(SIGNOFF) sim $(CONFIG) sine --corner tt_1v80_27c

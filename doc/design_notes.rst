@@ -114,3 +114,43 @@ In the first whole signoff run the sine run was stopped at its 45-minute
 limit, because with every core busy a run gets about half a hardware thread
 and the 270 ns run needs about 26 minutes of CPU. The limits are now set from
 the CPU time of each run with a factor of two or more.
+
+Main command printed no code
+----------------------------
+
+``make sim`` ran the sine bench for 17 minutes and then stopped with a
+KeyError on ``clkl_p``, because catro/codes.py read the waveform table
+without the short names that catro/converter.py gives the probed nets. The
+script now maps the names the same way and fails with the names of any
+missing column. Its test runs it on a small table under the converter deck's
+own column names.
+
+Runs that waited for the rings
+------------------------------
+
+The first converter runs started the rings from the operating point, where
+every stage sits near mid-supply, and released the reset at 20 ns, so dc,
+sine and bubbles discarded their first 40 ns and span let each input level
+settle for 20 ns. The rings now start from alternate levels on their nodes
+(``.ic``), the reset is released at 10 ns, and the runs discard 20 ns. A dc
+level then holds 33 samples in 256 ns, against 21 samples in 200 ns before,
+bubbles runs 150 ns instead of 200 ns, and span runs 45, 45 and 25 ns instead
+of 65, 65 and 35 ns. The old 20 ns of settling was too short for the slow
+ring at full scale: span read 71.6 MHz at tt_1v80_27c, while the new start
+reads 73.2 MHz, and the bubbles run, which averages over 130 ns, reads
+73.0 MHz for the same current.
+
+The start-up bench keeps its supply ramp and no initial condition, because
+start-up is its subject. Its taps are now loaded with kit MiM capacitors equal
+to a sampler's D pin and its counter clocks with their pin load, as in the
+testmode bench, instead of the samplers themselves. At tt_1v80_27c start-up
+read 25.3 ns against 25.6 ns with the samplers, and the run took 32 s of
+analysis against about 730 s.
+
+A looser tolerance gained nothing
+---------------------------------
+
+The bubbles run at tt_1v80_27c was repeated with reltol at 3e-3 instead of
+the default 1e-3. It took 38,844 Newton iterations against 40,050, with the
+same figures, and no less time, because the 20 ps maximum step and not the
+tolerance sets the number of time points. The default was kept.

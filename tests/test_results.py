@@ -1,0 +1,50 @@
+import importlib.util
+import os
+
+import pytest
+
+path = os.path.join(os.path.dirname(os.path.dirname(__file__)), "tools", "results.py")
+spec = importlib.util.spec_from_file_location("results", path)
+results = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(results)
+
+TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Span | at least 200 | 225.4 | MHz | ss_1v62_m40c | 225.4 | 325.9 | met on the schematic |
+| Current | at most 1.5 | 0.9 | mA | tt_1v80_27c | 0.8 | 0.9 | met on the schematic |
+| Third harmonic | at most -52 | -55.5 | dBc | ff_1v98_85c | -60 | -55.5 | met on the schematic |
+| SNDR | at least 46 |  | dB |  |  |  | not measured |
+"""
+
+
+def test_margins_known_answer():
+    rows = results.read_rows(TABLE)
+    assert results.margin(rows[0]["Limit"], rows[0]["Worst"]) == pytest.approx((25.4, 0.127))
+    assert results.margin(rows[1]["Limit"], rows[1]["Worst"]) == pytest.approx((0.6, 0.4))
+    assert results.margin(rows[2]["Limit"], rows[2]["Worst"])[0] == pytest.approx(3.5)
+    assert results.margin(rows[3]["Limit"], rows[3]["Worst"]) is None
+
+
+def test_missed_row_has_a_negative_margin():
+    assert results.margin("at least 60", "59")[0] == pytest.approx(-1)
+    assert results.margin("at most 100", "101")[0] == pytest.approx(-1)
+
+
+def test_two_sided_limit_takes_the_nearer_bound_in_both_orders():
+    assert results.margin("at least 0, at most 6", "0.75")[0] == pytest.approx(0.75)
+    assert results.margin("at least 0, at most 6", "5.5")[0] == pytest.approx(0.5)
+    assert results.margin("at most 6, at least 0", "5.5")[0] == pytest.approx(0.5)
+
+
+def test_table_has_a_margin_column():
+    text = results.table(results.read_rows(TABLE))
+    assert "| Span | at least 200 | 225.4 | MHz | ss_1v62_m40c | +25.4 MHz (+13%) |" in text
+
+
+def test_garbled_tables_fail():
+    with pytest.raises(results.TableError, match="no table rows"):
+        results.read_rows("nothing here")
+    with pytest.raises(results.TableError, match="no column Worst"):
+        results.read_rows("| Row | Limit | Unit | Status |\n|---|---|---|---|\n| a | at least 1 | MHz | met |\n")
+    with pytest.raises(results.TableError, match="unparsed limit"):
+        results.margin("above 5", "6")

@@ -10,7 +10,7 @@ all: rtl
 include mk/logic.mk
 include mk/layout.mk
 
-sim: deps rtl
+sim: deps rtl layout
 	$(SIGNOFF) sim $(CONFIG) sine --corner tt_1v80_27c
 	$(PYTHON) -m catro.codes build/signoff/catro.sim.sine/spec/sine/tt_1v80_27c/converter.txt
 
@@ -20,10 +20,10 @@ deps:
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
-test: unit rtl
+test: unit rtl layout
 	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
-crossings: rtl
+crossings: rtl layout
 	$(PYTHON) tools/crossings.py
 
 clean:

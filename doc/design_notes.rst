@@ -154,3 +154,149 @@ The bubbles run at tt_1v80_27c was repeated with reltol at 3e-3 instead of
 the default 1e-3. It took 38,844 Newton iterations against 40,050, with the
 same figures, and no less time, because the 20 ps maximum step and not the
 tolerance sets the number of time points. The default was kept.
+
+Compressive tuning curve
+------------------------
+
+The first cut's differential tuning fP - fN had a third harmonic of -38 dBc
+at -6 dBFS at tt_1v80_27c (-36 dBc at ss_1v62_m40c, -43 dBc at ff_1v98_85c)
+on the knots of its signoff run, against the -52 dBc budget. A dc run of the
+first cut at tt_1v80_27c with the present bench gave -37.95 dBc. The ring bends
+over as its starving current approaches what its switches deliver, so the
+third derivative of the ring's own curve, which sets the cubic term of
+fP - fN, is large over the whole range. The attempts below were made on the
+schematic with 1.5 fF of estimated wire on each ring node, with the ring alone
+fed by a bench current (benches/ring_curve.sp) and the transconductor's DC
+currents at the nine knots (benches/gm_dc.sp). Each harmonic figure composes
+the two: fP and fN are read off the ring's curve at the knot currents, and
+catro/tuning.py takes the harmonics of the difference at 200 mV peak. A range
+is a pair of currents with at least 220 MHz of span and 75 MHz at the low end.
+
+.. list-table:: Ring attempts, schematic, ring alone
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result
+   * - v0
+     - first cut: starving n 3/0.5, p 10/0.5, switches lvt n 0.42/0.15,
+       p 0.84/0.35
+     - best ranges: tt 11 to 52 uA at -47.4 dBc, ss 7.5 to 81 uA at
+       -38.1 dBc, ff 19.5 to 61 uA. At ss and 100 uA the bias mirror is in
+       triode and the starving devices leave saturation.
+   * - v1, v2
+     - starving n 8/0.5, p 24/0.5, switches twice (v1) and four times (v2)
+     - ss -44.6 and -49.2 dBc. Four times the switches cut the gain to a
+       third.
+   * - v3, v4
+     - svt pfet switch at l = 0.15 (1.68 and 2.52 um)
+     - ss -49.9 dBc. The svt pfet at 0.15 um drives more per unit of load
+       than the lvt pfet at its 0.35 um minimum. The upper mirror gave 0.73 to
+       0.77 of ICTL at ss, moving with the current.
+   * - v5, v7
+     - starving devices 16/1 and 48/1
+     - failed: 216 and 312 MHz at 4 uA at ss. Large starving drains switch the
+       output by charge sharing and couple the ring into ICTL.
+   * - v6, v8, v9
+     - starving devices at l = 1 (n 8/1, p 24/1), larger switches
+     - ss -53.7 to -57.9 dBc. At ff the curve is convex below about 55 uA,
+       because the switches conduct together at low current.
+   * - v10 to v14
+     - starving n 10/1, p 32/1, switches n lvt 1.68/0.15, p svt 4.2 to
+       5.04/0.15, tap buffer input pfet 0.42 um
+     - v13: tt 14.5 to 46 uA at -70.3 dBc, ss 28.5 to 102 uA at -59.1 dBc,
+       ff 25 to 63 uA at -58.2 dBc. An svt nfet switch (v11) did not remove
+       the convex ff low end.
+   * - v13 start-up
+     - the ring alone from a supply ramp at 6 to 12 uA
+     - failed at every corner: the 15 starving pfets put about 4 pF on the
+       pfet bias node, which NBIAS pulls down with half of ICTL.
+   * - v15 to v20
+     - smaller bias area, lvt starving pfets
+     - v18 (lvt starving pfet 16/1): -63.5 to -71.6 dBc, but about
+       4.4 MHz/uA, so each ring needs about 100 uA, and it still did not
+       start at 8 uA. The others lost the ss range.
+
+.. list-table:: Transconductor attempts, schematic
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result
+   * - first cut
+     - tails 27/0.5 at 45 uA, pair lvt 24/0.5, res_high_po 0.69 x 10.5,
+       floor current from two diodes and a resistor
+     - 10.7 to 94.4 uA at tt. Noise 243, 273 and 227 uV at tt, ss and ff,
+       of which the rings' bias diodes give 148 uV each (flicker) and the
+       tails 74 uV each.
+   * - v1
+     - mirror ratio 1.5
+     - 370 uV, because every input-referred term scales as 1 over the current
+       span. Dropped.
+   * - v2 to v5
+     - floor branch removed, tails l = 1, pair 48/0.5, loads and mirrors
+       40/1
+     - tail flicker down to 40 uV each. A 10/1 ring bias diode cuts its
+       flicker from 148 to 98 uV at the same span.
+   * - round-1 final
+     - tails 93/1 at 51 uA, res_high_po 0.69 x 20.5
+     - with the v13 ring: -51.9, -65.5 and -36.9 dBc at tt, ss and ff, ss
+       span 194 MHz, ff lowest frequency 62 MHz and highest 451 MHz. Noise
+       248, 273 and 224 uV. No current range set by IREF and a poly resistor
+       fits every corner of that ring, because its gain is about 6 MHz/uA
+       at tt and 3.5 MHz/uA at ss.
+
+Ring slower once drawn
+----------------------
+
+The drawn ring's extraction gives 5.4 to 5.8 fF of wiring on each ring node,
+against the 1.5 fF that the schematic estimated, 2.3 to 2.4 fF on each tap
+and about 1 fF on TC, TF and the stubs. The stages are interleaved, so every
+ring node crosses two stage pitches on met2 and then drops 9 um to its tap
+buffer. With the first cut's sizes, ring P at +0.4 V at tt_1v80_27c fell from
+371 MHz on the schematic to about 211 MHz extracted, and the slow ring did
+not complete two periods in 35 ns, so the first cut misses its span and
+lowest-frequency rows once drawn.
+
+Attempts on the drawn ring
+--------------------------
+
+Every attempt below was drawn with layout/ring.py, extracted and simulated
+through signoff, ring alone (curve) or with the transconductor (span).
+
+.. list-table:: Attempts on the extracted ring
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result
+   * - a0
+     - first cut, extracted, with the first cut's transconductor
+     - span 171, 129 and 187 MHz and lowest frequency 40, 34 and 62 MHz at
+       tt, ss and ff. Both rows missed at every corner but ff's lowest
+       frequency. The low end gains only 2.2 to 2.5 MHz/uA.
+   * - c1 to c8
+     - first-cut topology with svt pfet switches of 2.52 to 3.78 um, starving
+       pfet 20/0.5
+     - best (c4) 222 MHz at 110 uA at ss, with a node wiring of 6.5 fF.
+       Larger switches add more load than drive. With an ideal
+       transconductor only 19 to 183 uA meets span and lowest frequency at
+       ss, at -40 dBc.
+   * - a1
+     - round-1 ring (v13), extracted
+     - about half the schematic's speed (tt 115 MHz at 40 uA): the large
+       switches cost more in gate and Miller load than they give in drive
+       once the wiring is real. Rows reordered in the layout so that the
+       ring node no longer crosses the starving pfet row.
+   * - a2
+     - v13 with half the switches, bias branch at the full ICTL
+     - speed back (tt 318 MHz at 60 uA). Alone at each corner's own best
+       range: tt -48.9, ss -47.4, ff -67.2 dBc. Gain at the low end 3.4, 4.5
+       and 6.5 MHz/uA at ss, tt and ff.
+   * - a3
+     - switches n lvt 1.26/0.15, p svt 3.78/0.15, with the round-1
+       transconductor
+     - tt span 221 MHz, fmin 106 MHz, -52.4 dBc; ss span 142 MHz (missed);
+       ff fmin 57.7 MHz (missed), -36.8 dBc. The ring alone did not start
+       at ss and ff at 20 uA, because the 15 starving pfets of 32/1 hold
+       about 4 pF on the pfet bias node.

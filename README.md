@@ -69,35 +69,47 @@ samples of each ring, with no garbled sample, in 1558 s of CPU.
 
 The project needs the machine's sign-off command `signoff`, ngspice 45 with
 XSPICE d_cosim and its Icarus bridge (ivlng), Icarus Verilog 13, the SKY130 kit
-at `$PDK_ROOT`, GNU make and Python 3 with the packages in requirements.txt.
-Two commands do all of the set-up:
+at `$PDK_ROOT`, KLayout's Python module in `$PYTHON_EXE` for the ring's layout,
+GNU make and Python 3 with the packages in requirements.txt. Two commands do
+all of the set-up:
 
 | command | what it does |
 |---|---|
-| `make sim` | the whole converter at tt_1v80_27c under a 5 MHz sine, printing its codes |
-| `make test` | unit tests, the logic build, then `signoff run` on every configuration in signoff/ |
+| `make sim` | installs the Python packages, draws the ring, runs the whole converter at tt_1v80_27c under a 5 MHz sine (about 15 minutes on an idle machine) and prints each sample's DOUT and both rings' codes |
+| `make test` | installs the Python packages, runs the unit tests, builds the logic and the ring's layout, then `signoff run` on every configuration in signoff/ (about an hour on 8 cores) |
 
 `signoff` is the project's sign-off tool. Its last line is the verdict, and
 only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed stands in signoff/pending, the list of figures not met yet and parts not
 built yet, which CI prints.
 
+Other targets: `make layout` writes build/gds/catro_ring.gds, `make
+layout-image` renders doc/ring_layout.png from it, and `make crossings` runs
+each block's shortest bench at the crossings of the supply and temperature
+ranges and writes doc/crossings.rst.
+
 ## Benches
 
 Every bench runs in ngspice with the kit's models at the corners that its rows
-name: tt_1v80_27c, ss_1v62_m40c and ff_1v98_85c. The logic runs in Icarus,
-and inside ngspice through d_cosim wherever a bench needs it.
+name: tt_1v80_27c, ss_1v62_m40c and ff_1v98_85c. The ring is drawn, so every
+bench simulates its extracted netlist (capacitance only). The logic runs in
+Icarus, and inside ngspice through d_cosim wherever a bench needs it. Wherever
+start-up is not the subject, the rings start from alternate levels on their
+nodes.
 
 | bench | blocks | what it prints | step |
 |---|---|---|---|
-| span | gm, rings, samplers | span and lowest frequency of each ring between full-scale inputs | 20 ps |
-| startup | gm, rings | time from the end of a supply ramp until both rings run steadily | 20 ps |
-| bubbles | gm, rings, samplers, logic | encoded phase against the taps' own crossings, 8 mismatch samples at +0.4 V | 20 ps |
-| dc | tuning knots, then the whole converter at five levels | each ring's code against its own crossings, garbled samples, supply current | 20 ps |
+| span | gm, rings, samplers | span, lowest, highest and zero-input frequency of each ring, least starving current | 20 ps |
+| startup | gm, rings, tap loads | time from the end of a supply ramp until both rings run steadily | 20 ps |
+| bubbles | gm, rings, samplers, logic | encoded phase against the taps' own crossings and both rings' frequencies, 8 mismatch samples at +0.4 V | 20 ps |
+| dc | tuning knots, then the whole converter at five levels | harmonics of fP - fN at 200 mV peak from the knots, each ring's code against its own crossings over 32 samples, garbled samples, supply current | 10 ps knots, 20 ps levels |
 | sine | whole converter, 5 MHz at -1 dBFS | each ring's code against its own crossings | 20 ps |
 | testmode | gm, rings, counters, logic at -0.4 V | test word against the counter clock edges in its window | 40 ps |
 | counter | counter, sampler, stand-in taps | stale windows of the sampled count and flag | 20 ps |
+| gm_dc, gm_noise | gm into the rings' bias diodes | currents at the nine knots, headroom, input-referred noise over 10 kHz to 5 MHz | |
 | logic | logic in Icarus | failures of the encoder, phase-join, test-mode and converter testbenches, unknown outputs after reset | |
+| ring: startup | drawn ring alone | start-up from a supply ramp at the least current that the gm delivers at that corner | 20 ps |
+| ring: curve | drawn ring alone | frequency against a bench starving current, 4 to 110 uA | 20 ps |
 
 Each step was checked once against a finer one, and the check is written beside
 the `.tran` line of the bench.
@@ -107,9 +119,11 @@ the `.tran` line of the bench.
 | folder | contents |
 |---|---|
 | cells | one SPICE subcircuit for each block, and catro_core.spice, which wires them |
+| layout | the ring's layout script (klayout.db) and its renderer |
 | rtl | the logic in SystemVerilog, and its d_cosim wrapper |
 | benches | ngspice decks of the benches |
 | catro | measurement scripts of the benches |
 | signoff | the sign-off configuration, the locked limits and the pending list |
-| tests | unit tests of the scripts, the logic testbenches, test inputs |
+| tests | unit tests of the scripts, the logic testbenches, planted faults, test inputs |
+| tools | datasheet plots, the results table with margins, the crossings run |
 | doc | design review, design notes, datasheet |

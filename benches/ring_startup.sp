@@ -1,8 +1,8 @@
 catro ring start-up from a supply ramp
 
-* least starving current that the transconductor delivers at the corner, from the span run of
-* that corner (ring P at the negative full-scale input), placeholder until those runs are final
-.param istart={vdd < 1.7 ? 6u : vdd < 1.9 ? 8u : 12u}
+* least starving current that the transconductor delivers at the corner (ring P at the negative
+* full-scale input, rounded down): 19.7 uA at tt, 16.0 uA at ss_1v62_m40c, 28.5 uA at ff_1v98_85c
+.param istart={vdd < 1.7 ? 15.5u : vdd < 1.9 ? 19.5u : 28u}
 
 * supply ramps from zero over 10 ns, the starving current follows
 VDD VDD 0 pwl(0 0 10n {vdd})

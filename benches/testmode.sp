@@ -1,5 +1,6 @@
 * catro test mode, 128-clock window with ring P at its lowest frequency
-.param stop=950n
+* the word is read about 60 ns after the window when ring P runs at 60 MHz, so the run lasts 1000 ns
+.param stop=1000n
 
 * input, 0.9 V common mode
 vinp inp_source 0 0.7

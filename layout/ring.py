@@ -5,22 +5,23 @@ import sys
 import klayout.db as db
 
 # device sizes in um (model, w, l), which must equal the schematic's. A device
-# wider than MAX_FINGER is drawn as equal fingers, each snapped to 5 nm, unless
-# a fourth item gives the finger count.
+# wider than MAX_FINGER is drawn as equal fingers, each snapped to 5 nm. A fourth
+# item sets the finger count, so the starving devices stay narrow and the ring
+# tracks short.
 RING = {
-    "nstarve": ("nfet_01v8", 3.0, 0.5),         # XNS
-    "nswitch": ("nfet_01v8_lvt", 0.42, 0.15),   # XN
-    "pswitch": ("pfet_01v8_lvt", 0.84, 0.35),   # XP
-    "pstarve": ("pfet_01v8", 10.0, 0.5),        # XPS
+    "nstarve": ("nfet_01v8", 10.0, 1.0),        # XNS
+    "nswitch": ("nfet_01v8_lvt", 1.26, 0.15),   # XN
+    "pswitch": ("pfet_01v8", 3.78, 0.15),       # XP
+    "pstarve": ("pfet_01v8", 32.0, 0.5, 4),     # XPS
 }
 BIAS = {
-    "ndiode": ("nfet_01v8", 3.0, 0.5),          # XNDIODE
-    "nbias": ("nfet_01v8", 1.5, 0.5),           # XNBIAS
-    "pdiode": ("pfet_01v8", 5.0, 0.5),          # XPDIODE
+    "ndiode": ("nfet_01v8", 10.0, 1.0),         # XNDIODE
+    "nbias": ("nfet_01v8", 15.0, 1.0),          # XNBIAS
+    "pdiode": ("pfet_01v8", 48.0, 0.5, 6),      # XPDIODE
 }
 # (pfet, nfet) of XBP/XBN A and B, then XDP/XDN A and B
 CHAIN = [
-    (("pfet_01v8", 0.55, 0.15), ("nfet_01v8", 0.42, 0.15)),
+    (("pfet_01v8", 0.42, 0.15), ("nfet_01v8", 0.42, 0.15)),
     (("pfet_01v8", 0.84, 0.15), ("nfet_01v8", 0.42, 0.15)),
     (("pfet_01v8", 0.55, 0.15), ("nfet_01v8", 0.42, 0.15)),
     (("pfet_01v8", 0.84, 0.15), ("nfet_01v8", 0.42, 0.15)),
@@ -49,9 +50,7 @@ GATE_Y = 0.735
 GATE_X = 0.4        # gate contact left of the diffusion
 GAP = 0.8           # diffusion to the next device's diffusion, gate contact between
 RAIL = 1.5          # diffusion edge to diffusion edge across a rail
-MARGIN = 0.15       # slot contents to the slot edge
-TRACK_GAP = 0.5     # ring tracks from the middle of the switch gate strap
-NARROW = 0.14       # ring node wires
+TRACK0, TRACK_PITCH = 1.25, 0.9
 BUFFER_GAP = 2.6
 
 
@@ -112,12 +111,12 @@ def width(spec):
     return count * spec[2] + (count + 1) * SD
 
 
-def transistor(spec, x0, edge, reach, up, mirror=False, over=False):
+def transistor(spec, x0, edge, reach, up, mirror=False):
     """Draw one device whose diffusion starts at x = x0 and, on its source
     side, at y = edge. It grows upwards when up (else downwards) and to the
     right (to the left when mirrored), with its gate contact on the other side
-    of x0, or on the strap above its middle when over. reach is the row's
-    diffusion height, to which the straps and gate contact are aligned."""
+    of x0. reach is the row's diffusion height, to which the straps and gate
+    contact are aligned."""
     kind, w, l = spec[:3]
     count, finger = fingers(spec)
     sx = -1 if mirror else 1
@@ -153,8 +152,8 @@ def transistor(spec, x0, edge, reach, up, mirror=False, over=False):
     for j in range(count):
         uf = SD + j * (SD + l)
         rect("poly", uf, -0.13, uf + l, reach + PSTRAP[1])
-    gate = snap(span / 2) if over else -GATE_X
-    rect("poly", min(SD, gate - 0.165), reach + PSTRAP[0], max(span - SD, gate + 0.165), reach + PSTRAP[1])
+    gate = -GATE_X
+    rect("poly", gate - 0.165, reach + PSTRAP[0], span - SD, reach + PSTRAP[1])
     rect("licon", gate - 0.085, reach + GATE_Y - 0.085, gate + 0.085, reach + GATE_Y + 0.085)
     rect("npc", gate - 0.185, reach + PSTRAP[0], gate + 0.185, reach + PSTRAP[1])
     rect("li", gate - 0.2, reach + GATE_Y - 0.1, gate + 0.2, reach + GATE_Y + 0.1)
@@ -164,7 +163,6 @@ def transistor(spec, x0, edge, reach, up, mirror=False, over=False):
         "gate": (x0 + sx * gate, edge + sy * (reach + GATE_Y)),
         "source": [(x0 + sx * u, edge - sy * 0.335) for u in sources],
         "drain": (x0 + sx * drains[0], edge + sy * (reach + 0.335)),
-        "drains": [x0 + sx * u for u in drains],
     }
 
 
@@ -201,122 +199,99 @@ def to_rail(points):
         square("mcon", x, y, 0.085)
 
 
-def tallest(*specs):
-    return max(fingers(spec)[1] for spec in specs)
-
-
-def widest(*specs):
-    return max(width(spec) for spec in specs)
-
-
-def drain_offset(spec):
-    return SD + spec[2] + SD / 2
-
-
-first_p, first_n = CHAIN[0]
-second_p, second_n = CHAIN[1]
-
 # rows
 reach = {
-    "buffer_p": tallest(*(p for p, n in CHAIN[1:])),
-    "buffer_n": tallest(*(n for p, n in CHAIN[1:])),
-    "pstarve": tallest(RING["pstarve"], BIAS["pdiode"]),
-    "pswitch": tallest(RING["pswitch"], first_p),
-    "nswitch": tallest(RING["nswitch"], first_n),
-    "nstarve": tallest(RING["nstarve"], BIAS["ndiode"], BIAS["nbias"]),
+    "buffer_p": max(fingers(p)[1] for p, n in CHAIN),
+    "buffer_n": max(fingers(n)[1] for p, n in CHAIN),
+    "pstarve": max(fingers(s)[1] for s in (RING["pstarve"], BIAS["pdiode"])),
+    "pswitch": fingers(RING["pswitch"])[1],
+    "nswitch": fingers(RING["nswitch"])[1],
+    "nstarve": max(fingers(s)[1] for s in (RING["nstarve"], BIAS["ndiode"], BIAS["nbias"])),
 }
 
-# slot plan in x, from the switch pair's diffusion edge: the stage input
-# lands on the gate contact to its left, and the first inverter of the tap
-# buffer sits to its right, its gate contact on the switch drains. The rest
-# of the tap buffer and the second driver sit in the bands below, around the
-# drops of the tap buffer's two wires.
-switch_width = widest(RING["pswitch"], RING["nswitch"])
-first_x = snap(switch_width - SD + 0.21 + 0.165 + GATE_X)     # poly straps at minimum spacing
-ring_in = -GATE_X
-ring_out = first_x - GATE_X
-first_out = first_x + drain_offset(first_p)
-second_x = first_out - GATE_X
-tap_out = second_x - drain_offset(second_n)
-drive_x = [tap_out - GATE_X, tap_out + GATE_X + 0.65]          # npc of the two gate contacts 0.28 apart
-group_left = min(ring_in - 0.2, second_x - widest(*CHAIN[1]), drive_x[0] - widest(*CHAIN[2]))
-group_right = max(first_x + widest(*CHAIN[0]), first_out + 0.2, drive_x[1] + widest(*CHAIN[3]))
-slot_width = snap(max(group_right - group_left, width(RING["pstarve"]), width(RING["nstarve"])) + 2 * MARGIN)
-shift = snap((slot_width - group_left - group_right) / 2)
-ring_in, ring_out, first_x, first_out, second_x, tap_out = (
-    u + shift for u in (ring_in, ring_out, first_x, first_out, second_x, tap_out))
-drive_x = [u + shift for u in drive_x]
-pstarve_x = snap((slot_width - width(RING["pstarve"])) / 2)
-nstarve_x = snap((slot_width - width(RING["nstarve"])) / 2)
-
-bias_width = snap(max(width(BIAS["ndiode"]) + GAP + width(BIAS["nbias"]), width(BIAS["pdiode"])) + 2 * MARGIN)
+# slots in x; the tap buffer runs right from the stage output, the second
+# driver runs back left from the tap
+switch_x0 = 0.6
+ring_out = switch_x0 + SD + RING["pswitch"][2] + SD / 2
+x = ring_out + GATE_X
+tap_x0 = []
+for p, n in CHAIN[:2]:
+    tap_x0.append(x)
+    right = x + max(width(p), width(n))
+    x = right + GAP
+tap_out = tap_x0[1] + SD + max(CHAIN[1][0][2], CHAIN[1][1][2]) + SD / 2
+x = tap_out - GATE_X
+drive_x0 = []
+for p, n in CHAIN[2:]:
+    drive_x0.append(x)
+    x -= max(width(p), width(n)) + GAP
+assert x + GAP > 0, "second driver wider than the slot"
+slot_width = snap(max(right, tap_out + 0.2, switch_x0 + max(width(s) for s in RING.values())) + GAP)
+bias_width = snap(max(switch_x0 + width(BIAS["ndiode"]) + GAP + width(BIAS["nbias"]),
+                      switch_x0 + width(BIAS["pdiode"])) + GAP)
 left = 2.2
 ring_x0 = left + bias_width
 cell_width = snap(ring_x0 + STAGES * slot_width + 1.7)
 
 
-# stages that take their input from the right and drive to the left are
-# drawn mirrored, so every hop runs from one slot's output to the facing
-# input two slots on
-def mirrored(k):
-    return SLOT[k - 1] > SLOT[k] > SLOT[(k + 1) % STAGES]
+def slot_x(k):
+    return ring_x0 + SLOT[k] * slot_width
 
 
-def place(k, u):
-    x = ring_x0 + SLOT[k] * slot_width
-    return x + slot_width - u if mirrored(k) else x + u
+# ring wiring: every stage output gets the same length of track
+hops = []
+for k in range(STAGES):
+    start = slot_x(k) + ring_out
+    end = slot_x((k + 1) % STAGES) + switch_x0 - GATE_X
+    hops.append((k, start, end))
+length = max(abs(end - start) for k, start, end in hops)
+intervals = []
+for k, start, end in hops:
+    direction = 1 if end > start else -1
+    low, high = sorted((start, start + direction * length))
+    if low < ring_x0 or high > ring_x0 + STAGES * slot_width:
+        low, high = sorted((end, end - direction * length))
+    intervals.append((low, high, k, start, end))
+tracks = []
+track_of = {}
+for low, high, k, start, end in sorted(intervals):
+    for t, last in enumerate(tracks):
+        if low > last + 0.6:
+            tracks[t] = high
+            track_of[k] = t
+            break
+    else:
+        tracks.append(high)
+        track_of[k] = len(tracks) - 1
 
-
-# rows in y, from the bottom: second drivers, tap buffers, starving pfets,
-# switches with the first tap inverters, starving nfets
-drive_p = RAIL
-drive_mid = drive_p + reach["buffer_p"] + BUFFER_GAP / 2
-drive_n = drive_p + reach["buffer_p"] + BUFFER_GAP + reach["buffer_n"]
-tap_n = drive_n + RAIL
+# rows in y, from the bottom: starving pfets, switches, starving nfets, tap
+# buffers, second drivers. The tap buffers sit next to the starving nfets, so
+# the riser from each ring node to its buffer stays short.
+pstarve_edge = RAIL
+pswitch_edge = pstarve_edge + reach["pstarve"] + RAIL
+track_y = [pswitch_edge + reach["pswitch"] + TRACK0 + t * TRACK_PITCH for t in range(len(tracks))]
+nswitch_edge = track_y[-1] + 1.2 + reach["nswitch"]
+nstarve_edge = nswitch_edge + RAIL + reach["nstarve"]
+tap_n = nstarve_edge + RAIL
 tap_mid = tap_n + reach["buffer_n"] + BUFFER_GAP / 2
 tap_p = tap_n + reach["buffer_n"] + BUFFER_GAP + reach["buffer_p"]
-pstarve_edge = tap_p + RAIL
-pswitch_edge = pstarve_edge + reach["pstarve"] + RAIL
-strap_y = pswitch_edge + reach["pswitch"] + GATE_Y
-nswitch_edge = strap_y + GATE_Y + reach["nswitch"]
-nstarve_edge = nswitch_edge + RAIL + reach["nstarve"]
-cell_height = nstarve_edge + RAIL
+drive_p = tap_p + RAIL
+drive_mid = drive_p + reach["buffer_p"] + BUFFER_GAP / 2
+drive_n = drive_p + reach["buffer_p"] + BUFFER_GAP + reach["buffer_n"]
+cell_height = drive_n + RAIL
 
 biasp_y = pstarve_edge + reach["pstarve"] + GATE_Y
 ictl_y = nstarve_edge - reach["nstarve"] - GATE_Y
-second_y = strap_y - TRACK_GAP - 0.45
 
-# ring wiring: hops between plain slots run above the switch gate strap,
-# hops between mirrored slots below it, and the fold at the right end on a
-# line of its own further up. Every node gets the same length of riser and
-# track.
-above, below, fold = strap_y + TRACK_GAP, strap_y - TRACK_GAP, strap_y + 3 * TRACK_GAP
-hops = []
-for k in range(STAGES):
-    start, end = place(k, ring_out), place((k + 1) % STAGES, ring_in)
-    if mirrored(k):
-        y = below
-    else:
-        y = above if end > start else fold
-    hops.append((k, start, end, y))
-length = max(abs(end - start) + 2 * abs(y - strap_y) for k, start, end, y in hops)
-
-# supplies and wells; the implants are one band a row, because neighbouring
-# slots bring devices of one type within the implant spacing
+# supplies and wells
 rail("n", 0, 0.2, cell_width - 0.2)
 rail("p", drive_n, 0.2, cell_width - 0.2)
 rail("n", tap_p, 0.2, cell_width - 0.2)
 rail("p", nstarve_edge, 0.2, cell_width - 0.2)
-box("nwell", 0, 0, cell_width, drive_p + reach["buffer_p"] + 1.0)
-box("nwell", 0, tap_p - reach["buffer_p"] - 1.0, cell_width, pswitch_edge + reach["pswitch"] + 0.4)
-for implant, edge, height in (("psdm", drive_p, reach["buffer_p"]), ("nsdm", drive_n, -reach["buffer_n"]),
-                              ("nsdm", tap_n, reach["buffer_n"]), ("psdm", tap_p, -reach["buffer_p"]),
-                              ("psdm", pstarve_edge, reach["pstarve"]), ("psdm", pswitch_edge, reach["pswitch"]),
-                              ("nsdm", nswitch_edge, -reach["nswitch"]), ("nsdm", nstarve_edge, -reach["nstarve"])):
-    margin = math.copysign(0.125, height)
-    box(implant, left, edge - margin, ring_x0 + STAGES * slot_width, edge + height + margin)
+box("nwell", 0, 0, cell_width, pswitch_edge + reach["pswitch"] + 0.4)
+box("nwell", 0, tap_p - reach["buffer_p"] - 1.0, cell_width, drive_p + reach["buffer_p"] + 1.0)
 for x_link, net in ((0.55, "VDD"), (1.15, "VSS"), (cell_width - 0.55, "VDD"), (cell_width - 1.15, "VSS")):
-    edges = (0, tap_p) if net == "VDD" else (drive_n, nstarve_edge)
+    edges = (0, tap_p) if net == "VDD" else (nstarve_edge, drive_n)
     box("met2", x_link - 0.2, edges[0] + 0.4, x_link + 0.2, edges[1] + RAIL - 0.4)
     for edge in edges:
         via(x_link, edge + 0.55)
@@ -329,10 +304,10 @@ label("met1", "VSS", 1.6, drive_n + RAIL / 2)
 label("met1", "VDD", 1.6, tap_p + RAIL / 2)
 
 # bias slot
-x0 = left + MARGIN
-ndiode = transistor(BIAS["ndiode"], x0, nstarve_edge, reach["nstarve"], False, over=True)
-nbias = transistor(BIAS["nbias"], ndiode["x1"] + GAP, nstarve_edge, reach["nstarve"], False, over=True)
-pdiode = transistor(BIAS["pdiode"], x0, pstarve_edge, reach["pstarve"], True, over=True)
+x0 = left + switch_x0
+ndiode = transistor(BIAS["ndiode"], x0, nstarve_edge, reach["nstarve"], False)
+nbias = transistor(BIAS["nbias"], ndiode["x1"] + GAP, nstarve_edge, reach["nstarve"], False)
+pdiode = transistor(BIAS["pdiode"], x0, pstarve_edge, reach["pstarve"], True)
 to_rail(ndiode["source"] + nbias["source"] + pdiode["source"])
 for device, target in ((ndiode, ictl_y), (nbias, biasp_y), (pdiode, biasp_y)):
     x, y = device["drain"]
@@ -342,93 +317,64 @@ for device, target in ((ndiode, ictl_y), (nbias, biasp_y), (pdiode, biasp_y)):
 
 # stages
 for k in range(STAGES):
-    flip = mirrored(k)
-    pstarve = transistor(RING["pstarve"], place(k, pstarve_x), pstarve_edge, reach["pstarve"], True, flip, True)
-    nstarve = transistor(RING["nstarve"], place(k, nstarve_x), nstarve_edge, reach["nstarve"], False, flip, True)
+    xs = slot_x(k)
+    x0 = xs + switch_x0
+    pstarve = transistor(RING["pstarve"], x0, pstarve_edge, reach["pstarve"], True)
+    nstarve = transistor(RING["nstarve"], x0, nstarve_edge, reach["nstarve"], False)
+    pswitch, nswitch = inverter(x0, (pswitch_edge, reach["pswitch"]), (nswitch_edge, reach["nswitch"]),
+                                RING["pswitch"], RING["nswitch"])
     to_rail(nstarve["source"] + pstarve["source"])
-    x0 = place(k, shift)
-    pswitch = transistor(RING["pswitch"], x0, pswitch_edge, reach["pswitch"], True, flip)
-    nswitch = transistor(RING["nswitch"], x0, nswitch_edge, reach["nswitch"], False, flip)
-    x0 = place(k, first_x)
-    pfirst = transistor(first_p, x0, pswitch_edge, reach["pswitch"], True, flip)
-    nfirst = transistor(first_n, x0, nswitch_edge, reach["nswitch"], False, flip)
 
-    # starving devices to the switches, the drain strap stretched under the link
-    for starve, switch in ((pstarve, pswitch), (nstarve, nswitch)):
-        (xa, ya), (xb, yb) = switch["source"][0], starve["drain"]
-        box("li", min(xa, *starve["drains"]) - 0.085, yb - 0.115, max(xa, *starve["drains"]) + 0.085, yb + 0.115)
+    # starving devices to the switches
+    for (xa, ya), (xb, yb) in ((pstarve["drain"], pswitch["source"][0]), (nstarve["drain"], nswitch["source"][0])):
         mcon(xa, ya)
-        mcon(xa, yb)
-        wire("met1", [(xa, ya), (xa, yb)], NARROW)
+        mcon(xb, yb)
+        middle = (ya + yb) / 2
+        wire("met1", [(xa, ya), (xa, middle), (xb, middle), (xb, yb)])
 
-    # drains across the gate strap in li, the node on to the tap buffer's gate
-    for pair, ends in (((pswitch, nswitch), [place(k, ring_out)]), ((pfirst, nfirst), [])):
-        for x in pair[0]["drains"]:
-            box("li", x - 0.085, strap_y - GATE_Y + FAR, x + 0.085, strap_y)
-        for x in pair[1]["drains"]:
-            box("li", x - 0.085, strap_y, x + 0.085, strap_y + GATE_Y - FAR)
-        ends += pair[0]["drains"] + pair[1]["drains"]
-        box("li", min(ends) - 0.085, strap_y - 0.1, max(ends) + 0.085, strap_y + 0.1)
+    # input and output across the tracks
+    gate_x = pswitch["gate"][0]
+    out_x = pswitch["drain"][0]
+    low, high = track_y[0] - 0.3, track_y[-1] + 0.3
+    mcon(gate_x, low)
+    wire("met1", [(gate_x, low), (gate_x, high)])
+    riser_y = nswitch_edge - reach["nswitch"] - 0.335
+    via(out_x, riser_y)
+    wire("met2", [(out_x, riser_y), (out_x, tap_mid)])
 
-    # stage input and output up to met1
-    mcon(place(k, ring_in), strap_y)
-    mcon(place(k, ring_out), strap_y)
-
-    # supplies of the first inverter, across the starving rows
-    for device, rail_y in ((pfirst, tap_p + RAIL / 2), (nfirst, nstarve_edge + RAIL / 2)):
-        x, y = device["source"][0]
-        mcon(x, y)
-        wire("met1", [(x, y), (x, rail_y)])
-
-    # first inverter's output down to the bands
-    x, y = pfirst["drain"]
-    mcon(x, y)
-    wire("met1", [(x, y), (x, second_y)], NARROW)
-    via(x, second_y)
-    wire("met2", [(x, second_y), (x, tap_mid)], NARROW)
-
-    # rest of the tap buffer
-    lower, upper = inverter(place(k, second_x), (tap_n, reach["buffer_n"]), (tap_p, reach["buffer_p"]),
-                            second_n, second_p, mirror=not flip)
-    to_rail(lower["source"] + upper["source"])
-    x = lower["gate"][0]
-    mcon(x, tap_mid, vertical=False)
-    via(x, tap_mid)
-    x = lower["drain"][0]
-    via(x, tap_mid)
-    wire("met2", [(x, tap_mid), (x, 0.13)])
-    label("met2", "T%d" % k, x, 0.3)
-
-    # second driver, its second inverter right of the tap wire and fed above the tap's via
+    # tap buffer, then the second driver
     outputs = []
-    for i, (pspec, nspec) in enumerate(CHAIN[2:]):
-        lower, upper = inverter(place(k, drive_x[i]), (drive_p, reach["buffer_p"]), (drive_n, reach["buffer_n"]),
-                                pspec, nspec, mirror=flip if i else not flip)
-        to_rail(lower["source"] + upper["source"])
-        x = lower["gate"][0]
-        if i == 0:
-            mcon(x, drive_mid, vertical=False)
-            via(x, drive_mid)
+    for i, (pspec, nspec) in enumerate(CHAIN):
+        if i < 2:
+            below, above = inverter(xs + tap_x0[i], (tap_n, reach["buffer_n"]), (tap_p, reach["buffer_p"]), nspec, pspec)
+            middle = tap_mid
         else:
-            mcon(x, drive_mid + 0.45)
-            wire("met1", [(outputs[-1], drive_mid + 0.45), (x, drive_mid + 0.45)])
-        outputs.append(lower["drain"][0])
-    x = outputs[-1]
-    via(x, drive_mid)
-    wire("met2", [(x, drive_mid), (x, 0.13)])
+            below, above = inverter(xs + drive_x0[i - 2], (drive_p, reach["buffer_p"]), (drive_n, reach["buffer_n"]),
+                                    pspec, nspec, mirror=True)
+            middle = drive_mid
+        to_rail(below["source"] + above["source"])
+        gate_x = below["gate"][0]
+        mcon(gate_x, middle, vertical=False)
+        if i % 2 == 0:
+            via(gate_x, middle)
+        else:
+            wire("met1", [(outputs[-1], middle), (gate_x, middle)])
+        outputs.append(below["drain"][0])
+    via(outputs[1], tap_mid)
+    wire("met2", [(outputs[1], tap_mid), (outputs[1], cell_height - 0.13)])
+    label("met2", "T%d" % k, outputs[1], cell_height - 0.3)
+    via(outputs[3], drive_mid)
+    wire("met2", [(outputs[3], drive_mid), (outputs[3], cell_height - 0.13)])
     if k in (0, 5):
-        label("met2", "TC" if k == 0 else "TF", x, 0.3)
+        label("met2", "TC" if k == 0 else "TF", outputs[3], cell_height - 0.3)
 
-# ring tracks, lengthened past the receiving gate
-for k, start, end, y in hops:
-    direction = 1 if end > start else -1
-    run = length - 2 * abs(y - strap_y)
-    for x in (start, end):
-        wire("met1", [(x, strap_y), (x, y)], NARROW)
-        via(x, y)
-    wire("met2", [(start, y), (start + direction * run, y)], NARROW)
+# ring tracks
+for low, high, k, start, end in intervals:
+    y = track_y[track_of[k]]
+    via(start, y)
+    via(end, y)
+    wire("met2", [(low, y), (high, y)])
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)
-print("catro_ring %.2f x %.2f um, slot %.2f um, ring wire %.2f um" % (cell_width, cell_height, slot_width, length),
-      file=sys.stderr)
+print("catro_ring %.2f x %.2f um, %d tracks" % (cell_width, cell_height, len(tracks)), file=sys.stderr)

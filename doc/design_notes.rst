@@ -300,3 +300,54 @@ through signoff, ring alone (curve) or with the transconductor (span).
        ff fmin 57.7 MHz (missed), -36.8 dBc. The ring alone did not start
        at ss and ff at 20 uA, because the 15 starving pfets of 32/1 hold
        about 4 pF on the pfet bias node.
+   * - b1 to b3
+     - a3 with starving pfets of 32/0.5 (half the gate area on the pfet
+       bias node) and the bias branch pulling that node down at 1.5 to 2
+       times ICTL
+     - the ring alone starts at the least transconductor current at every
+       corner (ss 73 to 78 ns). 16/0.5 starting pfets (b1) started but left
+       ss far too slow. The l = 0.5 ring runs at about 0.85 of a3's speed at
+       tt and ss and 0.75 at ff, so the corners' gains are closer.
+   * - g1 to g6
+     - transconductor for b3: tails from IREF, the first cut's floor branch
+       back (it lifts the ff range above the crowbar region and gives almost
+       nothing at ss), 2:1 output mirrors to save supply, degeneration
+       sized for 16 to 116 uA at ss
+     - every span, lowest-frequency and start-up row met (g6, chosen). Third
+       harmonic -54.5 and -57.5 dBc at tt and ss, -41.8 dBc at ff. A
+       narrower pair moved the ff to ss span ratio only from 1.125 to 1.107
+       and cut the ss tail margin to 50.6 mV.
+   * - v1 to v8 (first-cut family)
+     - first-cut stages on a layout with 2.35 fF on each ring node, wider
+       starving devices, svt or lvt pfet switch
+     - every row met with the lvt pfet switch, but -37.5 to -40.9 dBc at
+       every corner, and at best -40.9 dBc at ss even with an ideal
+       transconductor. The svt pfet switch straightened ss but ran ff past
+       453 MHz near 70 uA. Not taken.
+
+The chosen ring (b3 with the g6 transconductor) meets every span, lowest
+frequency and start-up row on the extracted ring. ff binds the third
+harmonic: its ring curve's slope peaks near 75 uA (3.8 MHz/uA) and falls to
+3.1 MHz/uA at 30 uA and 2.6 MHz/uA at 140 uA, and the current span that ss
+needs for its own span puts that cubic term inside the ff range. A degenerated
+pair only compresses, so the transconductor cannot cancel it. Reaching
+-52 dBc would need the ff current span to be about 0.6 of the ss span, or a
+ring whose ff curve is straight over its range. The row stands in the pending
+list with its figure.
+
+The ring's own supply current rose with its speed and its bias branch: at tt
+each ring with its buffers takes about 385 uA at mid-scale (273 MHz), 110 uA
+of it in the bias branch, against 0.37 mA budgeted for both rings and their
+buffers. A 70 ns run of the whole converter at +50 mV at tt drew 1.275 mA.
+
+Phase error at its limit on the fast ring
+-----------------------------------------
+
+With the faster ring, the encoded phase of ring P at +0.4 V at tt_1v80_27c
+(387 MHz) lags the taps' own crossings by up to 2 LSB in a nominal run,
+against 1 LSB for the first cut at 371 MHz. Every error has the same sign,
+so it is the flops' setup time (about 130 ps, 1.5 LSB at 387 MHz) and not a
+bubble. Tap drivers of twice the width (second inverter p 1.68 um, n 0.84 um)
+left it at 2 LSB, so the first-cut drivers were kept. The row's limit is
+2 LSB, so it is met with no margin. The offset is common to both ends of a
+sample's advance, so the output code does not see it.

@@ -18,6 +18,12 @@ def test_result_line_known_answer():
     assert figures == {"span_p_mhz": 225.4, "span_n_mhz": 225.83, "fmin_p_mhz": 59.1, "fmin_n_mhz": 61.2}
 
 
+def test_repeated_figure_comes_as_its_range():
+    figures = crossings.parse_result("startup ff_1v62_85c: tr=9.02e-09..1.44e-07, start_ns=50.2\n",
+                                     "startup", "ff_1v62_85c")
+    assert figures == {"tr": (9.02e-09, 1.44e-07), "start_ns": 50.2}
+
+
 def test_result_line_of_another_corner_is_not_taken():
     with pytest.raises(crossings.CrossingError, match="no result line"):
         crossings.parse_result(OUTPUT, "span", "ss_1v98_m40c")
@@ -26,6 +32,8 @@ def test_result_line_of_another_corner_is_not_taken():
 def test_garbled_figure_fails():
     with pytest.raises(crossings.CrossingError, match="unparsed"):
         crossings.parse_result("span ff_1v62_85c: span_p_mhz=2x5\n", "span", "ff_1v62_85c")
+    with pytest.raises(crossings.CrossingError, match="unparsed"):
+        crossings.parse_result("span ff_1v62_85c: the measure nb found nothing\n", "span", "ff_1v62_85c")
 
 
 def test_verdict_both_sides():

@@ -23,7 +23,8 @@ CROSSINGS = (
 BENCHES = ("gm_dc", "span", "startup", "counter")
 PARALLEL = 4
 RESULT = re.compile(r"^(\w+) (\S+?)(?: \S+=\S+)*: (.*)$")
-FIGURE = re.compile(r"^(\w+)=(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)$")
+NUMBER = r"-?[0-9.]+(?:[eE][-+]?[0-9]+)?"
+FIGURE = re.compile(rf"^(\w+)=({NUMBER})(?:\.\.({NUMBER}))?$")
 
 
 class CrossingError(Exception):
@@ -48,7 +49,9 @@ def parse_result(text, bench, corner):
                 field = FIGURE.match(item.strip())
                 if not field:
                     raise CrossingError(f"{bench} {corner}: unparsed figure '{item.strip()}'")
-                figures[field.group(1)] = float(field.group(2))
+                # a figure printed more than once comes as its least and greatest value
+                value = float(field.group(2))
+                figures[field.group(1)] = (value, float(field.group(3))) if field.group(3) else value
             if not figures:
                 raise CrossingError(f"{bench} {corner}: no figures")
             return figures
@@ -79,6 +82,8 @@ def simulate(config, out, bench, corner):
     folder = os.path.join(out, f"{bench}.{corner}")
     result = subprocess.run(["signoff", "sim", config, bench, "--corner", corner, "--out", folder],
                             cwd=ROOT, capture_output=True, text=True)
+    with open(os.path.join(folder, "sim.out"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
     try:
         return bench, corner, parse_result(result.stdout, bench, corner), None
     except CrossingError as error:
@@ -106,6 +111,8 @@ def report(results, commit):
                       "     - failed to run"]
             continue
         for name, value in figures.items():
+            if isinstance(value, tuple):
+                continue
             for row, low, high in rows.get(f"{bench}.{name}", [("", None, None)]):
                 limit = " ".join(part for part in (f"min {low:g}" if low is not None else "",
                                                    f"max {high:g}" if high is not None else "") if part)

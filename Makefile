@@ -2,6 +2,9 @@ SIGNOFF ?= signoff
 CONFIG := signoff/catro.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+# a whole-converter run holds about 1.8 GB, and dc runs two of them per corner,
+# so six jobs keep the run inside 24 GB
+JOBS ?= 6
 
 .PHONY: all sim test unit deps crossings clean
 
@@ -21,7 +24,7 @@ unit: deps
 	$(PYTHON) -m pytest -q tests
 
 test: unit rtl layout
-	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+	set -e; for config in $(CONFIGS); do $(SIGNOFF) run -j $(JOBS) $$config; done
 
 crossings: rtl layout
 	$(PYTHON) tools/crossings.py

@@ -43,7 +43,9 @@ xclrdrv clr_b_logic 0 0 vdd_bench vdd_bench clr_b sky130_fd_sc_hd__buf_2
 * XSPICE lowers trtol to 1 whenever A devices are present, which cuts the time
 * step of the whole circuit; the A devices here are only the logic and its
 * bridges, so the usual SPICE value is kept
-.options xtrtol=7
+* KLU factors the whole converter's matrix 1.8 times faster than the default
+* solver, with the same time points and supply current in a 60 ns level run
+.options xtrtol=7 klu
 
 * step check, sine input, 110 ns at tt: code and phase errors were 1 and 1 LSB at
 * both 5 ps and 20 ps on both rings, the ring period 0.6% longer at 20 ps, and the

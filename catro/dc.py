@@ -19,7 +19,7 @@ SETTLE = 20e-9
 STEP = "10p"
 KNOT_DWELL = 50e-9
 KNOT_SETTLE = 15e-9
-PARALLEL = 3
+PARALLEL = 2
 
 # the model-agreement row takes the mean code over 32 samples
 SAMPLES = 32

@@ -63,6 +63,55 @@ The converter is characterised at three corners of process, supply and
 temperature: tt_1v80_27c, ss_1v62_m40c (with high resistor and capacitor
 corners) and ff_1v98_85c (with low ones). A full-scale input of +0.4 V gives a
 code of about +30 S / Fs, where S is the ring's span and Fs the sample rate.
+Each block's shortest bench was also run at the crossings of the supply and
+temperature ranges (doc/crossings.rst).
+
+Transconductor and ring
+-----------------------
+
+The transconductor's tails are mirrored from IREF and run at half of the
+rings' current, because its PMOS output mirrors are 2:1. A floor branch (two
+diodes and a resistor across the supply) adds current that grows with the
+supply, which lifts the range at ff_1v98_85c above the region where the
+ring's switches conduct together and adds almost nothing at ss_1v62_m40c.
+Each ring's starving devices mirror its own NMOS diode on ICTL, and its PMOS
+bias node is pulled down at 1.5 times ICTL, so that the ring starts from the
+supply ramp at the least current that the transconductor delivers.
+
+.. list-table:: Starving current of each ring over the full-scale range (gm_dc bench)
+   :header-rows: 1
+
+   * - Corner
+     - -400 mV
+     - 0 mV
+     - +400 mV
+   * - tt_1v80_27c
+     - 19.7 uA
+     - 73.2 uA
+     - 125.2 uA
+   * - ss_1v62_m40c
+     - 16.0 uA
+     - 66.8 uA
+     - 116.0 uA
+   * - ff_1v98_85c
+     - 28.5 uA
+     - 85.5 uA
+     - 140.8 uA
+
+Layout
+------
+
+The ring cell (catro_ring, 122.33 um by 35.52 um) is drawn by layout/ring.py
+and instantiated for both rings. The stages are interleaved (0, 14, 1, 13 ...
+from left to right), so that every stage output drives the same length of
+met2 track, and the starving devices of all stages sit in one row with their
+bias diodes. From the bottom, the rows hold the starving pfets, the pfet
+switches, the ring tracks, the nfet switches, the starving nfets, the tap
+buffers and the second drivers. Extraction gives 6.1 to 6.5 fF of wiring on each ring node and
+2.35 fF on each tap. The cell passes the kit's KLayout DRC deck and Magic's
+full rules, and LVS matches its schematic.
+
+.. image:: ring_layout.png
 
 Test mode
 ---------

@@ -351,3 +351,18 @@ bubble. Tap drivers of twice the width (second inverter p 1.68 um, n 0.84 um)
 left it at 2 LSB, so the first-cut drivers were kept. The row's limit is
 2 LSB, so it is met with no margin. The offset is common to both ends of a
 sample's advance, so the output code does not see it.
+
+Signoff run out of memory
+-------------------------
+
+The first whole signoff run of the drawn ring was stopped by the kernel's
+out-of-memory killer after 47 minutes: a whole-converter run holds about
+1.8 GB, and with eight signoff jobs and three ngspice in each dc command,
+fourteen runs and two more started by hand asked for more than the 24 GB of
+the machine. Six dc levels were killed, so dc failed at every corner. The run
+now uses six signoff jobs and two ngspice in each dc command, at most nine
+runs or about 16 GB. The same run showed a dc level taking over 30 minutes of
+CPU, because the extracted ring has more devices (fingers) than the
+schematic. The converter decks now use the KLU solver, which took 383 s
+against 684 s for the transient of a 60 ns level run at tt_1v80_27c, with the
+same 3,176 time points and the same supply current (1.2812 mA).

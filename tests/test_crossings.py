@@ -22,6 +22,9 @@ def test_repeated_figure_comes_as_its_range():
     figures = crossings.parse_result("startup ff_1v62_85c: tr=9.02e-09..1.44e-07, start_ns=50.2\n",
                                      "startup", "ff_1v62_85c")
     assert figures == {"tr": (9.02e-09, 1.44e-07), "start_ns": 50.2}
+    figures = crossings.parse_result("counter ss_1v98_m40c: count_window_lsb=1.0294..1.7256\n",
+                                     "counter", "ss_1v98_m40c")
+    assert figures == {"count_window_lsb": (1.0294, 1.7256)}
 
 
 def test_result_line_of_another_corner_is_not_taken():
@@ -51,3 +54,12 @@ def test_report_lists_failed_runs():
     assert "abc1234" in text
     assert "missed" in text
     assert "counter at ss_1v98_m40c: no result line" in text
+
+
+def test_report_again_from_saved_output(tmp_path):
+    folder = tmp_path / "span.ff_1v62_85c"
+    folder.mkdir()
+    (folder / "sim.out").write_text(OUTPUT)
+    bench, corner, figures, error = crossings.reread(str(tmp_path), "span", "ff_1v62_85c")
+    assert error is None and figures["fmin_p_mhz"] == 59.1
+    assert "no saved output" in crossings.reread(str(tmp_path), "span", "ss_1v98_m40c")[3]

@@ -1,6 +1,6 @@
 """Each block's shortest bench at the crossings of the specification's ranges, written to doc/crossings.rst.
 
-Usage: python3 tools/crossings.py [OUT_FOLDER]. Runs outside CI (make crossings).
+Usage: python3 tools/crossings.py [--report] [OUT_FOLDER]. Runs outside CI (make crossings).
 """
 
 import os
@@ -23,7 +23,7 @@ CROSSINGS = (
 BENCHES = ("gm_dc", "span", "startup", "counter")
 PARALLEL = 4
 RESULT = re.compile(r"^(\w+) (\S+?)(?: \S+=\S+)*: (.*)$")
-NUMBER = r"-?[0-9.]+(?:[eE][-+]?[0-9]+)?"
+NUMBER = r"-?[0-9]+(?:\.[0-9]*)?(?:[eE][-+]?[0-9]+)?"
 FIGURE = re.compile(rf"^(\w+)=({NUMBER})(?:\.\.({NUMBER}))?$")
 
 
@@ -46,7 +46,9 @@ def parse_result(text, bench, corner):
         if match and match.group(1) == bench and match.group(2) == corner:
             figures = {}
             for item in match.group(3).split(", "):
-                field = FIGURE.match(item.strip())
+                # signoff shortens a long line to its first figures and "and N more"
+                item = re.sub(r" and [0-9]+ more$", "", item.strip())
+                field = FIGURE.match(item)
                 if not field:
                     raise CrossingError(f"{bench} {corner}: unparsed figure '{item.strip()}'")
                 # a figure printed more than once comes as its least and greatest value
@@ -78,17 +80,42 @@ def verdict(value, low, high):
     return "met"
 
 
+def row_lines(text):
+    """signoff's own verdict on each row that the run measured."""
+    return [line.strip()[4:] for line in text.splitlines() if line.startswith("row ")]
+
+
+def judge(text, bench, corner):
+    try:
+        return bench, corner, parse_result(text, bench, corner), None
+    except CrossingError as error:
+        tail = text.strip().splitlines()[-3:]
+        return bench, corner, {}, f"{error} ({' / '.join(tail)})"
+
+
+VERDICTS = {}
+
+
 def simulate(config, out, bench, corner):
     folder = os.path.join(out, f"{bench}.{corner}")
     result = subprocess.run(["signoff", "sim", config, bench, "--corner", corner, "--out", folder],
                             cwd=ROOT, capture_output=True, text=True)
     with open(os.path.join(folder, "sim.out"), "w") as handle:
         handle.write(result.stdout + result.stderr)
+    VERDICTS[(bench, corner)] = row_lines(result.stdout)
+    return judge(result.stdout + result.stderr, bench, corner)
+
+
+def reread(out, bench, corner):
+    """The result of a run already made, from the output it saved."""
+    path = os.path.join(out, f"{bench}.{corner}", "sim.out")
     try:
-        return bench, corner, parse_result(result.stdout, bench, corner), None
-    except CrossingError as error:
-        tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
-        return bench, corner, {}, f"{error} ({' / '.join(tail)})"
+        with open(path) as handle:
+            text = handle.read()
+        VERDICTS[(bench, corner)] = row_lines(text)
+        return judge(text, bench, corner)
+    except OSError:
+        return bench, corner, {}, f"no saved output at {path}"
 
 
 def report(results, commit):
@@ -119,13 +146,19 @@ def report(results, commit):
                 result = verdict(value, low, high) if row else ""
                 lines += [f"   * - {corner}", f"     - {bench}", f"     - {name}", f"     - {value:g}",
                           f"     - {row}", f"     - {limit}", f"     - {result}"]
+    verdicts = [f"- {bench} at {corner}: {line}" for (bench, corner), found in VERDICTS.items() for line in found]
+    if verdicts:
+        lines += ["", "signoff's own verdict on each row in these runs:", ""] + verdicts
     if failures:
         lines += ["", "Runs that failed:", ""] + [f"- {line}" for line in failures]
     return "\n".join(lines) + "\n"
 
 
 def main():
-    out = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "crossings")
+    # --report writes the table again from the saved output of the last run
+    again = "--report" in sys.argv[1:]
+    folders = [word for word in sys.argv[1:] if word != "--report"]
+    out = folders[0] if folders else os.path.join(ROOT, "build", "crossings")
     os.makedirs(out, exist_ok=True)
     config = os.path.join(out, "crossings.toml")
     with open(config, "w") as handle:
@@ -133,8 +166,11 @@ def main():
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
     jobs = [(bench, corner[0]) for corner in CROSSINGS for bench in BENCHES]
-    with ThreadPoolExecutor(PARALLEL) as pool:
-        results = list(pool.map(lambda job: simulate(config, out, *job), jobs))
+    if again:
+        results = [reread(out, *job) for job in jobs]
+    else:
+        with ThreadPoolExecutor(PARALLEL) as pool:
+            results = list(pool.map(lambda job: simulate(config, out, *job), jobs))
     with open(os.path.join(ROOT, "doc", "crossings.rst"), "w") as handle:
         handle.write(report(results, commit))
     for bench, corner, figures, error in results:

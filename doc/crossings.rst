@@ -1,0 +1,1376 @@
+Crossings
+=========
+
+Each block's shortest bench was run once at the crossings that the specification's supply and
+temperature ranges allow, outside CI, by ``make crossings`` (tools/crossings.py), on commit
+466b603, with the converter's configuration at that commit.
+
+.. list-table:: Crossings
+   :header-rows: 1
+
+   * - crossing
+     - conditions
+   * - ss_1v98_m40c
+     - slow transistors, cold, highest supply (ss, 1.98 V, -40 C, high R and C)
+   * - ff_1v62_85c
+     - fast transistors, hot, lowest supply (ff, 1.62 V, 85 C, low R and C)
+   * - ss_1v62_m40c_low_rc
+     - slow transistors with low resistors and capacitors (ss, 1.62 V, -40 C, low R and C)
+   * - ff_1v98_85c_high_rc
+     - fast transistors with high resistors and capacitors (ff, 1.98 V, 85 C, high R and C)
+
+.. list-table:: Results
+   :header-rows: 1
+
+   * - crossing
+     - bench
+     - figure
+     - value
+     - row
+     - limit
+     - result
+   * - ss_1v98_m40c
+     - gm_dc
+     - ictl_p_m400_ua
+     - 19.673
+     - 
+     - 
+     - 
+   * - ss_1v98_m40c
+     - gm_dc
+     - ictl_n_m400_ua
+     - 123.03
+     - 
+     - 
+     - 
+   * - ss_1v98_m40c
+     - gm_dc
+     - ictl_p_m300_ua
+     - 32.231
+     - 
+     - 
+     - 
+   * - ss_1v98_m40c
+     - gm_dc
+     - ictl_n_m300_ua
+     - 111.39
+     - 
+     - 
+     - 
+   * - ss_1v98_m40c
+     - gm_dc
+     - ictl_p_m200_ua
+     - 45.456
+     - 
+     - 
+     - 
+   * - ss_1v98_m40c
+     - gm_dc
+     - ictl_n_m200_ua
+     - 98.786
+     - 
+     - 
+     - 
+   * - ss_1v98_m40c
+     - gm_dc
+     - ictl_p_m100_ua
+     - 58.894
+     - 
+     - 
+     - 
+   * - ss_1v98_m40c
+     - gm_dc
+     - ictl_n_m100_ua
+     - 85.699
+     - 
+     - 
+     - 
+   * - ss_1v98_m40c
+     - gm_dc
+     - ictl_p_p0_ua
+     - 72.353
+     - 
+     - 
+     - 
+   * - ss_1v98_m40c
+     - gm_dc
+     - ictl_n_p0_ua
+     - 72.353
+     - 
+     - 
+     - 
+   * - ss_1v98_m40c
+     - gm_dc
+     - ictl_p_p100_ua
+     - 85.699
+     - 
+     - 
+     - 
+   * - ss_1v98_m40c
+     - gm_dc
+     - ictl_n_p100_ua
+     - 58.894
+     - 
+     - 
+     - 
+   * - ss_1v98_m40c
+     - gm_dc
+     - ictl_p_p200_ua
+     - 98.786
+     - 
+     - 
+     - 
+   * - ss_1v98_m40c
+     - gm_dc
+     - ictl_n_p200_ua
+     - 45.456
+     - 
+     - 
+     - 
+   * - ss_1v98_m40c
+     - gm_dc
+     - ictl_p_p300_ua
+     - 111.39
+     - 
+     - 
+     - 
+   * - ss_1v98_m40c
+     - gm_dc
+     - ictl_n_p300_ua
+     - 32.231
+     - 
+     - 
+     - 
+   * - ss_1v98_m40c
+     - gm_dc
+     - ictl_p_p400_ua
+     - 123.03
+     - 
+     - 
+     - 
+   * - ss_1v98_m40c
+     - gm_dc
+     - ictl_n_p400_ua
+     - 19.673
+     - 
+     - 
+     - 
+   * - ss_1v98_m40c
+     - gm_dc
+     - ictl_min_ua
+     - 19.673
+     - 
+     - 
+     - 
+   * - ss_1v98_m40c
+     - gm_dc
+     - supply_ua
+     - 223.12
+     - 
+     - 
+     - 
+   * - ss_1v98_m40c
+     - gm_dc
+     - tail_margin_mv
+     - 69.41
+     - 
+     - 
+     - 
+   * - ss_1v98_m40c
+     - gm_dc
+     - mirror_margin_mv
+     - 828.39
+     - 
+     - 
+     - 
+   * - ss_1v98_m40c
+     - span
+     - in_least
+     - 1.9674e-05
+     - 
+     - 
+     - 
+   * - ss_1v98_m40c
+     - span
+     - ip_least
+     - 1.9674e-05
+     - 
+     - 
+     - 
+   * - ss_1v98_m40c
+     - span
+     - span_p_mhz
+     - 281.25
+     - ring_span_p
+     - min 200
+     - met
+   * - ss_1v98_m40c
+     - span
+     - span_n_mhz
+     - 281.25
+     - ring_span_n
+     - min 200
+     - met
+   * - ss_1v98_m40c
+     - span
+     - fmin_p_mhz
+     - 73.605
+     - ring_fmin_p
+     - min 60
+     - met
+   * - ss_1v98_m40c
+     - span
+     - fmin_n_mhz
+     - 73.605
+     - ring_fmin_n
+     - min 60
+     - met
+   * - ss_1v98_m40c
+     - span
+     - fmax_p_mhz
+     - 354.85
+     - 
+     - 
+     - 
+   * - ss_1v98_m40c
+     - span
+     - fmax_n_mhz
+     - 354.85
+     - 
+     - 
+     - 
+   * - ss_1v98_m40c
+     - span
+     - f0_p_mhz
+     - 245.6
+     - 
+     - 
+     - 
+   * - ss_1v98_m40c
+     - span
+     - f0_n_mhz
+     - 245.6
+     - 
+     - 
+     - 
+   * - ss_1v98_m40c
+     - span
+     - ictl_least_p_ua
+     - 19.674
+     - 
+     - 
+     - 
+   * - ss_1v98_m40c
+     - span
+     - ictl_least_n_ua
+     - 19.674
+     - 
+     - 
+     - 
+   * - ss_1v98_m40c
+     - startup
+     - start_ns
+     - 53.362
+     - ring_startup
+     - max 100
+     - met
+   * - ss_1v98_m40c
+     - counter
+     - gray_delay_ns
+     - 0.58527
+     - 
+     - 
+     - 
+   * - ss_1v98_m40c
+     - counter
+     - flag_delay_ns
+     - 0.50519
+     - 
+     - 
+     - 
+   * - ss_1v98_m40c
+     - counter
+     - clkd_delay_ns
+     - 0.63487
+     - 
+     - 
+     - 
+   * - ss_1v98_m40c
+     - counter
+     - clkl_delay_ns
+     - 0.1695
+     - 
+     - 
+     - 
+   * - ss_1v98_m40c
+     - counter
+     - sample_settle_ns
+     - 0.91536
+     - 
+     - 
+     - 
+   * - ss_1v98_m40c
+     - counter
+     - tens1
+     - 1.1437e-08
+     - 
+     - 
+     - 
+   * - ss_1v98_m40c
+     - counter
+     - tens0
+     - 1.0033e-07
+     - 
+     - 
+     - 
+   * - ss_1v98_m40c
+     - counter
+     - ten
+     - 8.0796e-09
+     - 
+     - 
+     - 
+   * - ss_1v98_m40c
+     - counter
+     - ens_delay_cycles
+     - 1.5106
+     - 
+     - 
+     - 
+   * - ss_1v98_m40c
+     - counter
+     - count_expected
+     - 40
+     - 
+     - 
+     - 
+   * - ss_1v98_m40c
+     - counter
+     - count_read
+     - 40
+     - 
+     - 
+     - 
+   * - ss_1v98_m40c
+     - counter
+     - count_error
+     - 0
+     - 
+     - 
+     - 
+   * - ss_1v98_m40c
+     - counter
+     - hold_error
+     - 0
+     - 
+     - 
+     - 
+   * - ss_1v98_m40c
+     - counter
+     - ones_cleared
+     - 0
+     - 
+     - 
+     - 
+   * - ff_1v62_85c
+     - gm_dc
+     - ictl_p_m400_ua
+     - 17.988
+     - 
+     - 
+     - 
+   * - ff_1v62_85c
+     - gm_dc
+     - ictl_n_m400_ua
+     - 127.34
+     - 
+     - 
+     - 
+   * - ff_1v62_85c
+     - gm_dc
+     - ictl_p_m300_ua
+     - 30.449
+     - 
+     - 
+     - 
+   * - ff_1v62_85c
+     - gm_dc
+     - ictl_n_m300_ua
+     - 115.49
+     - 
+     - 
+     - 
+   * - ff_1v62_85c
+     - gm_dc
+     - ictl_p_m200_ua
+     - 44.295
+     - 
+     - 
+     - 
+   * - ff_1v62_85c
+     - gm_dc
+     - ictl_n_m200_ua
+     - 102.12
+     - 
+     - 
+     - 
+   * - ff_1v62_85c
+     - gm_dc
+     - ictl_p_m100_ua
+     - 58.753
+     - 
+     - 
+     - 
+   * - ff_1v62_85c
+     - gm_dc
+     - ictl_n_m100_ua
+     - 87.959
+     - 
+     - 
+     - 
+   * - ff_1v62_85c
+     - gm_dc
+     - ictl_p_p0_ua
+     - 73.405
+     - 
+     - 
+     - 
+   * - ff_1v62_85c
+     - gm_dc
+     - ictl_n_p0_ua
+     - 73.405
+     - 
+     - 
+     - 
+   * - ff_1v62_85c
+     - gm_dc
+     - ictl_p_p100_ua
+     - 87.959
+     - 
+     - 
+     - 
+   * - ff_1v62_85c
+     - gm_dc
+     - ictl_n_p100_ua
+     - 58.753
+     - 
+     - 
+     - 
+   * - ff_1v62_85c
+     - gm_dc
+     - ictl_p_p200_ua
+     - 102.12
+     - 
+     - 
+     - 
+   * - ff_1v62_85c
+     - gm_dc
+     - ictl_n_p200_ua
+     - 44.295
+     - 
+     - 
+     - 
+   * - ff_1v62_85c
+     - gm_dc
+     - ictl_p_p300_ua
+     - 115.49
+     - 
+     - 
+     - 
+   * - ff_1v62_85c
+     - gm_dc
+     - ictl_n_p300_ua
+     - 30.449
+     - 
+     - 
+     - 
+   * - ff_1v62_85c
+     - gm_dc
+     - ictl_p_p400_ua
+     - 127.34
+     - 
+     - 
+     - 
+   * - ff_1v62_85c
+     - gm_dc
+     - ictl_n_p400_ua
+     - 17.988
+     - 
+     - 
+     - 
+   * - ff_1v62_85c
+     - gm_dc
+     - ictl_min_ua
+     - 17.988
+     - 
+     - 
+     - 
+   * - ff_1v62_85c
+     - gm_dc
+     - supply_ua
+     - 226.91
+     - 
+     - 
+     - 
+   * - ff_1v62_85c
+     - gm_dc
+     - tail_margin_mv
+     - 161.34
+     - 
+     - 
+     - 
+   * - ff_1v62_85c
+     - gm_dc
+     - mirror_margin_mv
+     - 385.4
+     - 
+     - 
+     - 
+   * - ff_1v62_85c
+     - span
+     - in_least
+     - 1.7989e-05
+     - 
+     - 
+     - 
+   * - ff_1v62_85c
+     - span
+     - ip_least
+     - 1.7989e-05
+     - 
+     - 
+     - 
+   * - ff_1v62_85c
+     - span
+     - span_p_mhz
+     - 351.08
+     - ring_span_p
+     - min 200
+     - met
+   * - ff_1v62_85c
+     - span
+     - span_n_mhz
+     - 351.08
+     - ring_span_n
+     - min 200
+     - met
+   * - ff_1v62_85c
+     - span
+     - fmin_p_mhz
+     - 64.22
+     - ring_fmin_p
+     - min 60
+     - met
+   * - ff_1v62_85c
+     - span
+     - fmin_n_mhz
+     - 64.22
+     - ring_fmin_n
+     - min 60
+     - met
+   * - ff_1v62_85c
+     - span
+     - fmax_p_mhz
+     - 415.31
+     - 
+     - 
+     - 
+   * - ff_1v62_85c
+     - span
+     - fmax_n_mhz
+     - 415.31
+     - 
+     - 
+     - 
+   * - ff_1v62_85c
+     - span
+     - f0_p_mhz
+     - 298.43
+     - 
+     - 
+     - 
+   * - ff_1v62_85c
+     - span
+     - f0_n_mhz
+     - 298.43
+     - 
+     - 
+     - 
+   * - ff_1v62_85c
+     - span
+     - ictl_least_p_ua
+     - 17.989
+     - 
+     - 
+     - 
+   * - ff_1v62_85c
+     - span
+     - ictl_least_n_ua
+     - 17.989
+     - 
+     - 
+     - 
+   * - ff_1v62_85c
+     - startup
+     - start_ns
+     - 50.2
+     - ring_startup
+     - max 100
+     - met
+   * - ff_1v62_85c
+     - counter
+     - gray_delay_ns
+     - 0.57606
+     - 
+     - 
+     - 
+   * - ff_1v62_85c
+     - counter
+     - flag_delay_ns
+     - 0.47586
+     - 
+     - 
+     - 
+   * - ff_1v62_85c
+     - counter
+     - clkd_delay_ns
+     - 0.60326
+     - 
+     - 
+     - 
+   * - ff_1v62_85c
+     - counter
+     - clkl_delay_ns
+     - 0.16622
+     - 
+     - 
+     - 
+   * - ff_1v62_85c
+     - counter
+     - sample_settle_ns
+     - 0.88576
+     - 
+     - 
+     - 
+   * - ff_1v62_85c
+     - counter
+     - tens1
+     - 1.3968e-08
+     - 
+     - 
+     - 
+   * - ff_1v62_85c
+     - counter
+     - tens0
+     - 1.2824e-07
+     - 
+     - 
+     - 
+   * - ff_1v62_85c
+     - counter
+     - ten
+     - 8.0792e-09
+     - 
+     - 
+     - 
+   * - ff_1v62_85c
+     - counter
+     - ens_delay_cycles
+     - 2.0611
+     - 
+     - 
+     - 
+   * - ff_1v62_85c
+     - counter
+     - count_expected
+     - 40
+     - 
+     - 
+     - 
+   * - ff_1v62_85c
+     - counter
+     - count_read
+     - 40
+     - 
+     - 
+     - 
+   * - ff_1v62_85c
+     - counter
+     - count_error
+     - 0
+     - 
+     - 
+     - 
+   * - ff_1v62_85c
+     - counter
+     - hold_error
+     - 0
+     - 
+     - 
+     - 
+   * - ff_1v62_85c
+     - counter
+     - ones_cleared
+     - 0
+     - 
+     - 
+     - 
+   * - ss_1v62_m40c_low_rc
+     - gm_dc
+     - ictl_p_m400_ua
+     - 7.5045
+     - 
+     - 
+     - 
+   * - ss_1v62_m40c_low_rc
+     - gm_dc
+     - ictl_n_m400_ua
+     - 124.81
+     - 
+     - 
+     - 
+   * - ss_1v62_m40c_low_rc
+     - gm_dc
+     - ictl_p_m300_ua
+     - 19.789
+     - 
+     - 
+     - 
+   * - ss_1v62_m40c_low_rc
+     - gm_dc
+     - ictl_n_m300_ua
+     - 112.95
+     - 
+     - 
+     - 
+   * - ss_1v62_m40c_low_rc
+     - gm_dc
+     - ictl_p_m200_ua
+     - 34.706
+     - 
+     - 
+     - 
+   * - ss_1v62_m40c_low_rc
+     - gm_dc
+     - ictl_n_m200_ua
+     - 98.493
+     - 
+     - 
+     - 
+   * - ss_1v62_m40c_low_rc
+     - gm_dc
+     - ictl_p_m100_ua
+     - 50.604
+     - 
+     - 
+     - 
+   * - ss_1v62_m40c_low_rc
+     - gm_dc
+     - ictl_n_m100_ua
+     - 82.895
+     - 
+     - 
+     - 
+   * - ss_1v62_m40c_low_rc
+     - gm_dc
+     - ictl_p_p0_ua
+     - 66.8
+     - 
+     - 
+     - 
+   * - ss_1v62_m40c_low_rc
+     - gm_dc
+     - ictl_n_p0_ua
+     - 66.8
+     - 
+     - 
+     - 
+   * - ss_1v62_m40c_low_rc
+     - gm_dc
+     - ictl_p_p100_ua
+     - 82.895
+     - 
+     - 
+     - 
+   * - ss_1v62_m40c_low_rc
+     - gm_dc
+     - ictl_n_p100_ua
+     - 50.604
+     - 
+     - 
+     - 
+   * - ss_1v62_m40c_low_rc
+     - gm_dc
+     - ictl_p_p200_ua
+     - 98.493
+     - 
+     - 
+     - 
+   * - ss_1v62_m40c_low_rc
+     - gm_dc
+     - ictl_n_p200_ua
+     - 34.706
+     - 
+     - 
+     - 
+   * - ss_1v62_m40c_low_rc
+     - gm_dc
+     - ictl_p_p300_ua
+     - 112.95
+     - 
+     - 
+     - 
+   * - ss_1v62_m40c_low_rc
+     - gm_dc
+     - ictl_n_p300_ua
+     - 19.789
+     - 
+     - 
+     - 
+   * - ss_1v62_m40c_low_rc
+     - gm_dc
+     - ictl_p_p400_ua
+     - 124.81
+     - 
+     - 
+     - 
+   * - ss_1v62_m40c_low_rc
+     - gm_dc
+     - ictl_n_p400_ua
+     - 7.5045
+     - 
+     - 
+     - 
+   * - ss_1v62_m40c_low_rc
+     - gm_dc
+     - ictl_min_ua
+     - 7.5045
+     - 
+     - 
+     - 
+   * - ss_1v62_m40c_low_rc
+     - gm_dc
+     - supply_ua
+     - 210.92
+     - 
+     - 
+     - 
+   * - ss_1v62_m40c_low_rc
+     - gm_dc
+     - tail_margin_mv
+     - 90.55
+     - 
+     - 
+     - 
+   * - ss_1v62_m40c_low_rc
+     - gm_dc
+     - mirror_margin_mv
+     - 458.88
+     - 
+     - 
+     - 
+   * - ss_1v62_m40c_low_rc
+     - span
+     - 
+     - 
+     - 
+     - 
+     - failed to run
+   * - ss_1v62_m40c_low_rc
+     - startup
+     - start_ns
+     - 54.156
+     - ring_startup
+     - max 100
+     - met
+   * - ss_1v62_m40c_low_rc
+     - counter
+     - gray_delay_ns
+     - 0.99464
+     - 
+     - 
+     - 
+   * - ss_1v62_m40c_low_rc
+     - counter
+     - flag_delay_ns
+     - 0.82537
+     - 
+     - 
+     - 
+   * - ss_1v62_m40c_low_rc
+     - counter
+     - clkd_delay_ns
+     - 1.0474
+     - 
+     - 
+     - 
+   * - ss_1v62_m40c_low_rc
+     - counter
+     - clkl_delay_ns
+     - 0.27082
+     - 
+     - 
+     - 
+   * - ss_1v62_m40c_low_rc
+     - counter
+     - sample_settle_ns
+     - 1.5895
+     - 
+     - 
+     - 
+   * - ss_1v62_m40c_low_rc
+     - counter
+     - tens1
+     - 1.145e-08
+     - 
+     - 
+     - 
+   * - ss_1v62_m40c_low_rc
+     - counter
+     - tens0
+     - 1.2859e-07
+     - 
+     - 
+     - 
+   * - ss_1v62_m40c_low_rc
+     - counter
+     - ten
+     - 8.1012e-09
+     - 
+     - 
+     - 
+   * - ss_1v62_m40c_low_rc
+     - counter
+     - g0
+     - 1.62
+     - 
+     - 
+     - 
+   * - ss_1v62_m40c_low_rc
+     - counter
+     - ens_delay_cycles
+     - 1.1722
+     - 
+     - 
+     - 
+   * - ss_1v62_m40c_low_rc
+     - counter
+     - count_expected
+     - 41
+     - 
+     - 
+     - 
+   * - ss_1v62_m40c_low_rc
+     - counter
+     - count_read
+     - 41
+     - 
+     - 
+     - 
+   * - ss_1v62_m40c_low_rc
+     - counter
+     - count_error
+     - 0
+     - 
+     - 
+     - 
+   * - ss_1v62_m40c_low_rc
+     - counter
+     - hold_error
+     - 0
+     - 
+     - 
+     - 
+   * - ss_1v62_m40c_low_rc
+     - counter
+     - ones_cleared
+     - 0
+     - 
+     - 
+     - 
+   * - ff_1v98_85c_high_rc
+     - gm_dc
+     - ictl_p_m400_ua
+     - 36.996
+     - 
+     - 
+     - 
+   * - ff_1v98_85c_high_rc
+     - gm_dc
+     - ictl_n_m400_ua
+     - 130.89
+     - 
+     - 
+     - 
+   * - ff_1v98_85c_high_rc
+     - gm_dc
+     - ictl_p_m300_ua
+     - 48.466
+     - 
+     - 
+     - 
+   * - ff_1v98_85c_high_rc
+     - gm_dc
+     - ictl_n_m300_ua
+     - 119.97
+     - 
+     - 
+     - 
+   * - ff_1v98_85c_high_rc
+     - gm_dc
+     - ictl_p_m200_ua
+     - 60.367
+     - 
+     - 
+     - 
+   * - ff_1v98_85c_high_rc
+     - gm_dc
+     - ictl_n_m200_ua
+     - 108.47
+     - 
+     - 
+     - 
+   * - ff_1v98_85c_high_rc
+     - gm_dc
+     - ictl_p_m100_ua
+     - 72.452
+     - 
+     - 
+     - 
+   * - ff_1v98_85c_high_rc
+     - gm_dc
+     - ictl_n_m100_ua
+     - 96.618
+     - 
+     - 
+     - 
+   * - ff_1v98_85c_high_rc
+     - gm_dc
+     - ictl_p_p0_ua
+     - 84.573
+     - 
+     - 
+     - 
+   * - ff_1v98_85c_high_rc
+     - gm_dc
+     - ictl_n_p0_ua
+     - 84.573
+     - 
+     - 
+     - 
+   * - ff_1v98_85c_high_rc
+     - gm_dc
+     - ictl_p_p100_ua
+     - 96.618
+     - 
+     - 
+     - 
+   * - ff_1v98_85c_high_rc
+     - gm_dc
+     - ictl_n_p100_ua
+     - 72.452
+     - 
+     - 
+     - 
+   * - ff_1v98_85c_high_rc
+     - gm_dc
+     - ictl_p_p200_ua
+     - 108.47
+     - 
+     - 
+     - 
+   * - ff_1v98_85c_high_rc
+     - gm_dc
+     - ictl_n_p200_ua
+     - 60.367
+     - 
+     - 
+     - 
+   * - ff_1v98_85c_high_rc
+     - gm_dc
+     - ictl_p_p300_ua
+     - 119.97
+     - 
+     - 
+     - 
+   * - ff_1v98_85c_high_rc
+     - gm_dc
+     - ictl_n_p300_ua
+     - 48.466
+     - 
+     - 
+     - 
+   * - ff_1v98_85c_high_rc
+     - gm_dc
+     - ictl_p_p400_ua
+     - 130.89
+     - 
+     - 
+     - 
+   * - ff_1v98_85c_high_rc
+     - gm_dc
+     - ictl_n_p400_ua
+     - 36.996
+     - 
+     - 
+     - 
+   * - ff_1v98_85c_high_rc
+     - gm_dc
+     - ictl_min_ua
+     - 36.996
+     - 
+     - 
+     - 
+   * - ff_1v98_85c_high_rc
+     - gm_dc
+     - supply_ua
+     - 251.94
+     - 
+     - 
+     - 
+   * - ff_1v98_85c_high_rc
+     - gm_dc
+     - tail_margin_mv
+     - 143.83
+     - 
+     - 
+     - 
+   * - ff_1v98_85c_high_rc
+     - gm_dc
+     - mirror_margin_mv
+     - 750.64
+     - 
+     - 
+     - 
+   * - ff_1v98_85c_high_rc
+     - span
+     - in_least
+     - 3.6997e-05
+     - 
+     - 
+     - 
+   * - ff_1v98_85c_high_rc
+     - span
+     - ip_least
+     - 3.6997e-05
+     - 
+     - 
+     - 
+   * - ff_1v98_85c_high_rc
+     - span
+     - span_p_mhz
+     - 319.96
+     - ring_span_p
+     - min 200
+     - met
+   * - ff_1v98_85c_high_rc
+     - span
+     - span_n_mhz
+     - 319.96
+     - ring_span_n
+     - min 200
+     - met
+   * - ff_1v98_85c_high_rc
+     - span
+     - fmin_p_mhz
+     - 94.135
+     - ring_fmin_p
+     - min 60
+     - met
+   * - ff_1v98_85c_high_rc
+     - span
+     - fmin_n_mhz
+     - 94.135
+     - ring_fmin_n
+     - min 60
+     - met
+   * - ff_1v98_85c_high_rc
+     - span
+     - fmax_p_mhz
+     - 414.1
+     - 
+     - 
+     - 
+   * - ff_1v98_85c_high_rc
+     - span
+     - fmax_n_mhz
+     - 414.1
+     - 
+     - 
+     - 
+   * - ff_1v98_85c_high_rc
+     - span
+     - f0_p_mhz
+     - 265.27
+     - 
+     - 
+     - 
+   * - ff_1v98_85c_high_rc
+     - span
+     - f0_n_mhz
+     - 265.27
+     - 
+     - 
+     - 
+   * - ff_1v98_85c_high_rc
+     - span
+     - ictl_least_p_ua
+     - 36.997
+     - 
+     - 
+     - 
+   * - ff_1v98_85c_high_rc
+     - span
+     - ictl_least_n_ua
+     - 36.997
+     - 
+     - 
+     - 
+   * - ff_1v98_85c_high_rc
+     - startup
+     - start_ns
+     - 50.019
+     - ring_startup
+     - max 100
+     - met
+   * - ff_1v98_85c_high_rc
+     - counter
+     - gray_delay_ns
+     - 0.43042
+     - 
+     - 
+     - 
+   * - ff_1v98_85c_high_rc
+     - counter
+     - flag_delay_ns
+     - 0.35934
+     - 
+     - 
+     - 
+   * - ff_1v98_85c_high_rc
+     - counter
+     - clkd_delay_ns
+     - 0.45689
+     - 
+     - 
+     - 
+   * - ff_1v98_85c_high_rc
+     - counter
+     - clkl_delay_ns
+     - 0.12963
+     - 
+     - 
+     - 
+   * - ff_1v98_85c_high_rc
+     - counter
+     - sample_settle_ns
+     - 0.63185
+     - 
+     - 
+     - 
+   * - ff_1v98_85c_high_rc
+     - counter
+     - tens1
+     - 1.1308e-08
+     - 
+     - 
+     - 
+   * - ff_1v98_85c_high_rc
+     - counter
+     - tens0
+     - 1.0019e-07
+     - 
+     - 
+     - 
+   * - ff_1v98_85c_high_rc
+     - counter
+     - ten
+     - 8.0677e-09
+     - 
+     - 
+     - 
+   * - ff_1v98_85c_high_rc
+     - counter
+     - ens_delay_cycles
+     - 1.4581
+     - 
+     - 
+     - 
+   * - ff_1v98_85c_high_rc
+     - counter
+     - count_expected
+     - 40
+     - 
+     - 
+     - 
+   * - ff_1v98_85c_high_rc
+     - counter
+     - count_read
+     - 40
+     - 
+     - 
+     - 
+   * - ff_1v98_85c_high_rc
+     - counter
+     - count_error
+     - 0
+     - 
+     - 
+     - 
+   * - ff_1v98_85c_high_rc
+     - counter
+     - hold_error
+     - 0
+     - 
+     - 
+     - 
+   * - ff_1v98_85c_high_rc
+     - counter
+     - ones_cleared
+     - 0
+     - 
+     - 
+     - 
+
+signoff's own verdict on each row in these runs:
+
+- span at ss_1v98_m40c: ring_span_p, met on the schematic: 281.247 MHz (at least 200) at ss_1v98_m40c
+- span at ss_1v98_m40c: ring_span_n, met on the schematic: 281.247 MHz (at least 200) at ss_1v98_m40c
+- span at ss_1v98_m40c: ring_fmin_p, met on the schematic: 73.605 MHz (at least 60) at ss_1v98_m40c
+- span at ss_1v98_m40c: ring_fmin_n, met on the schematic: 73.605 MHz (at least 60) at ss_1v98_m40c
+- span at ss_1v98_m40c: ring_span_p_stretch, met on the schematic: 281.247 MHz (at least 280) at ss_1v98_m40c
+- span at ss_1v98_m40c: ring_span_n_stretch, met on the schematic: 281.247 MHz (at least 280) at ss_1v98_m40c
+- startup at ss_1v98_m40c: ring_startup, met on the schematic: 53.3622 ns (at most 100) at ss_1v98_m40c
+- counter at ss_1v98_m40c: count_window, met on the schematic: 1.029375 LSB (at least 0, at most 6) at ss_1v98_m40c; 2 values from 1.0294 to 1.7256
+- counter at ss_1v98_m40c: flag_window, met on the schematic: 0.181305 LSB (at least -1, at most 6) at ss_1v98_m40c; 2 values from 0.1813 to 0.64449
+- span at ff_1v62_85c: ring_span_p, met on the schematic: 351.085 MHz (at least 200) at ff_1v62_85c
+- span at ff_1v62_85c: ring_span_n, met on the schematic: 351.085 MHz (at least 200) at ff_1v62_85c
+- span at ff_1v62_85c: ring_fmin_p, met on the schematic: 64.2197 MHz (at least 60) at ff_1v62_85c
+- span at ff_1v62_85c: ring_fmin_n, met on the schematic: 64.2197 MHz (at least 60) at ff_1v62_85c
+- span at ff_1v62_85c: ring_span_p_stretch, met on the schematic: 351.085 MHz (at least 280) at ff_1v62_85c
+- span at ff_1v62_85c: ring_span_n_stretch, met on the schematic: 351.085 MHz (at least 280) at ff_1v62_85c
+- startup at ff_1v62_85c: ring_startup, met on the schematic: 50.1995 ns (at most 100) at ff_1v62_85c
+- counter at ff_1v62_85c: count_window, met on the schematic: 0.725025 LSB (at least 0, at most 6) at ff_1v62_85c; 2 values from 0.72503 to 1.625
+- counter at ff_1v62_85c: flag_window, met on the schematic: 0.233415 LSB (at least -1, at most 6) at ff_1v62_85c; 2 values from 0.23342 to 0.57288
+- span at ss_1v62_m40c_low_rc: ring_span_p, not measured: 1 of 1 runs gave no value: at ss_1v62_m40c_low_rc, the measure nb, pb found nothing, and other figures rest on it; see build/crossings/span.ss_1v62_m40c_low_rc/spec/span/ss_1v62_m40c_low_rc/run.log
+- span at ss_1v62_m40c_low_rc: ring_span_n, not measured: 1 of 1 runs gave no value: at ss_1v62_m40c_low_rc, the measure nb, pb found nothing, and other figures rest on it; see build/crossings/span.ss_1v62_m40c_low_rc/spec/span/ss_1v62_m40c_low_rc/run.log
+- span at ss_1v62_m40c_low_rc: ring_fmin_p, not measured: 1 of 1 runs gave no value: at ss_1v62_m40c_low_rc, the measure nb, pb found nothing, and other figures rest on it; see build/crossings/span.ss_1v62_m40c_low_rc/spec/span/ss_1v62_m40c_low_rc/run.log
+- span at ss_1v62_m40c_low_rc: ring_fmin_n, not measured: 1 of 1 runs gave no value: at ss_1v62_m40c_low_rc, the measure nb, pb found nothing, and other figures rest on it; see build/crossings/span.ss_1v62_m40c_low_rc/spec/span/ss_1v62_m40c_low_rc/run.log
+- span at ss_1v62_m40c_low_rc: ring_span_p_stretch, not measured: 1 of 1 runs gave no value: at ss_1v62_m40c_low_rc, the measure nb, pb found nothing, and other figures rest on it; see build/crossings/span.ss_1v62_m40c_low_rc/spec/span/ss_1v62_m40c_low_rc/run.log
+- span at ss_1v62_m40c_low_rc: ring_span_n_stretch, not measured: 1 of 1 runs gave no value: at ss_1v62_m40c_low_rc, the measure nb, pb found nothing, and other figures rest on it; see build/crossings/span.ss_1v62_m40c_low_rc/spec/span/ss_1v62_m40c_low_rc/run.log
+- startup at ss_1v62_m40c_low_rc: ring_startup, met on the schematic: 54.1562 ns (at most 100) at ss_1v62_m40c_low_rc
+- counter at ss_1v62_m40c_low_rc: count_window, met on the schematic: 1.0584 LSB (at least 0, at most 6) at ss_1v62_m40c_low_rc; 2 values from 1.0584 to 2.4982
+- counter at ss_1v62_m40c_low_rc: flag_window, met on the schematic: 0.16989 LSB (at least -1, at most 6) at ss_1v62_m40c_low_rc; 2 values from 0.16989 to 0.72083
+- span at ff_1v98_85c_high_rc: ring_span_p, met on the schematic: 319.963 MHz (at least 200) at ff_1v98_85c_high_rc
+- span at ff_1v98_85c_high_rc: ring_span_n, met on the schematic: 319.963 MHz (at least 200) at ff_1v98_85c_high_rc
+- span at ff_1v98_85c_high_rc: ring_fmin_p, met on the schematic: 94.1347 MHz (at least 60) at ff_1v98_85c_high_rc
+- span at ff_1v98_85c_high_rc: ring_fmin_n, met on the schematic: 94.1347 MHz (at least 60) at ff_1v98_85c_high_rc
+- span at ff_1v98_85c_high_rc: ring_span_p_stretch, met on the schematic: 319.963 MHz (at least 280) at ff_1v98_85c_high_rc
+- span at ff_1v98_85c_high_rc: ring_span_n_stretch, met on the schematic: 319.963 MHz (at least 280) at ff_1v98_85c_high_rc
+- startup at ff_1v98_85c_high_rc: ring_startup, met on the schematic: 50.0185 ns (at most 100) at ff_1v98_85c_high_rc
+- counter at ff_1v98_85c_high_rc: count_window, met on the schematic: 0.75465 LSB (at least 0, at most 6) at ff_1v98_85c_high_rc; 2 values from 0.75465 to 1.5408
+- counter at ff_1v98_85c_high_rc: flag_window, met on the schematic: 0.27837 LSB (at least -1, at most 6) at ff_1v98_85c_high_rc; 2 values from 0.27837 to 0.58117
+
+Runs that failed:
+
+- span at ss_1v62_m40c_low_rc: span ss_1v62_m40c_low_rc: unparsed figure 'the measure nb' (row ring_span_p_stretch, not measured: 1 of 1 runs gave no value: at ss_1v62_m40c_low_rc, the measure nb, pb found nothing, and other figures rest on it; see build/crossings/span.ss_1v62_m40c_low_rc/spec/span/ss_1v62_m40c_low_rc/run.log / row ring_span_n_stretch, not measured: 1 of 1 runs gave no value: at ss_1v62_m40c_low_rc, the measure nb, pb found nothing, and other figures rest on it; see build/crossings/span.ss_1v62_m40c_low_rc/spec/span/ss_1v62_m40c_low_rc/run.log / Not a sign-off. Schematic of sky130_fd_sc_hd__clkinv_2, catro_gm, catro_sampler, sky130_fd_sc_hd__dfrtp_1; runs in build/crossings/span.ss_1v62_m40c_low_rc/spec)

@@ -125,12 +125,12 @@ DOUT is not valid in test mode.
 Figures
 -------
 
-The figures below are on the schematic (the rings are not drawn yet), from
-the signoff run of 2026-12-21 on commit 41493c9, except the sine row, which
-comes from a run of the sine bench alone on the same netlists. The zero-input
-and highest frequencies are the dc bench's tuning knots. Supply current is the
-average over each dc level (transconductor, rings, buffers, samplers and
-counters).
+The figures below come from the signoff run of 2026-12-22 on commit 466b603 (bash .ci/run in a clean clone with an empty HOME, 3701 s of wall time). Every converter figure is on the
+extracted ring with the transconductor, samplers and counters on their
+schematics. The frequencies are from the span bench, the harmonics from the dc
+bench's tuning knots, the noise from a .noise run (an estimate, because the
+circuit is clocked), and the supply current is the average over each dc level
+(transconductor, rings, buffers, samplers and counters).
 
 .. list-table::
    :header-rows: 1
@@ -139,38 +139,46 @@ counters).
      - ss_1v62_m40c
      - tt_1v80_27c
      - ff_1v98_85c
-   * - Span between full-scale inputs, ring P / N (MHz)
-     - 225.4 / 225.8
-     - 299.7 / 299.6
-     - 325.9 / 325.5
-   * - Lowest frequency, ring P / N (MHz)
-     - 72.1 / 71.7
-     - 71.6 / 71.8
-     - 104.1 / 104.1
-   * - Frequency at zero input (MHz)
-     - 252.2
-     - 305.0
-     - 345.6
-   * - Highest frequency (MHz)
-     - 297.9
+   * - Span between full-scale inputs, each ring (MHz)
+     - 211.3
+     - 312.2
      - 372.2
-     - 431.2
-   * - Start-up after the supply ramp (ns)
-     - 28.7
-     - 25.6
-     - 18.7
-   * - Worst code error at five DC levels (LSB)
-     - 1
-     - 1
-     - 1
+   * - Lowest frequency (MHz)
+     - 66.0
+     - 74.6
+     - 67.7
+   * - Frequency at zero input (MHz)
+     - 201.3
+     - 273.0
+     - 268.4
+   * - Highest frequency (MHz)
+     - 277.3
+     - 386.8
+     - 439.9
+   * - Least starving current (uA)
+     - 16.0
+     - 19.7
+     - 28.5
+   * - Third / fifth harmonic of fP - fN at -6 dBFS (dBc)
+     - -57.1 / -86.0
+     - -54.4 / -72.8
+     - -40.8 / -114.6
+   * - Start-up of both rings after the supply ramp (ns)
+     - 54.2
+     - 49.4
+     - 49.5
+   * - Start-up of the drawn ring alone at its least current (ns)
+     - 78.0
+     - 66.9
+     - 53.1
+   * - Worst code error at five DC levels, 32 samples each (LSB)
+     - 2
+     - 2
+     - 2
    * - Garbled samples at five DC levels
      - 0
      - 0
      - 0
-   * - Supply current over the DC levels (mA)
-     - 0.66 to 0.75
-     - 0.85 to 0.94
-     - 1.13 to 1.24
    * - Test word against counted edges (counts)
      - 0
      - 0
@@ -183,19 +191,24 @@ counters).
      - 0.17 to 0.72
      - 0.29 to 0.62
      - 0.28 to 0.58
+   * - Supply current at tt over the DC levels (mA)
+     -
+     - 1.27 at most
+     -
 
-The encoded phase was within 1 LSB of the taps' own crossings in every sample
-of the 8 mismatch samples at +0.4 V and tt_1v80_27c. Under a 5 MHz sine at -1 dBFS at tt_1v80_27c, each ring's code was within 1 LSB
-of its own crossings in all 32 samples, with no garbled sample (sine bench run
-alone on commit dfb824e).
+
+In the 8 fixed-seed mismatch samples at +0.4 V and tt_1v80_27c, the encoded
+phase was within 2 LSB of the taps' own crossings in every sample, ring P ran
+between 383.7 and 393.8 MHz and ring N between 68.2 and 84.5 MHz. Under a
+5 MHz sine at -1 dBFS at tt_1v80_27c, each ring's code was within 2 LSB of its
+own crossings in all 33 samples, with no garbled sample.
 
 SNDR is not measured yet, because the real-number model is not built. The
-tuning curve is compressive (about 305 MHz at zero input against 72 and
-372 MHz at the extremes at tt), which will limit the third harmonic.
+third harmonic of the differential tuning meets its -52 dBc row at tt and ss
+but not at ff (see the design notes).
 
-
-The two plots below were written by tools/plots.py, the tuning curve from the
-dc runs of that signoff run and the codes from the sine run on commit dfb824e.
+The tuning plot was written by tools/plots.py from the dc runs of that run,
+and the layout picture by ``make layout-image``.
 
 .. image:: tuning.png
 

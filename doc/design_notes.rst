@@ -366,3 +366,15 @@ CPU, because the extracted ring has more devices (fingers) than the
 schematic. The converter decks now use the KLU solver, which took 383 s
 against 684 s for the transient of a 60 ns level run at tt_1v80_27c, with the
 same 3,176 time points and the same supply current (1.2812 mA).
+
+Rows with under 10% margin
+--------------------------
+
+In the signoff run of commit 466b603 three rows were met with under 10% of
+margin. The span at ss_1v62_m40c (211.3 MHz against 200 MHz, 6%) is thin
+because the ring's gain is lowest there, and a wider current range would
+take ff past 453 MHz. The phase error (2 LSB against 2 LSB, in every
+mismatch sample) is the flops' setup time on the fast ring (see above). The
+lowest frequency at ss_1v62_m40c (66.0 MHz against 60 MHz) sits at 10%. The
+spread of the 8 mismatch samples at +0.4 V and tt_1v80_27c was 383.7 to
+393.8 MHz for ring P and 68.2 to 84.5 MHz for ring N.

@@ -22,48 +22,53 @@ the difference of the two rings. There is no trim and no linearity correction.
 
 ## Results
 
-Every figure below is on the schematic (the rings are not drawn yet) and comes
-from spec/table.md of the signoff run of 2026-12-21 on commit 41493c9, made by
-`bash .ci/run` in a clean clone with an empty HOME. In that run the sine bench
-hit its old 45-minute limit, so its row was not measured there. It was rerun
-alone afterwards with the present limits (see below). That run's verdict was
-SIGNOFF FAIL on this one row, and every other failing item was on the pending
-list. The signoff run took 81 minutes. Rows that are not met or not built yet
-stand in signoff/pending.
+The ring is drawn (layout/ring.py) and every converter figure below is on its
+extracted netlist, with the transconductor, samplers and counters on their
+schematics; signoff marks these rows "on the schematic" because of those
+blocks. Each row gives its worst figure over the corners, where it was found
+and its margin to the limit. The table was written by tools/results.py from
+spec/table.md of the signoff run of 2026-12-22 on commit 466b603 (bash .ci/run in a clean clone with an empty HOME, 3701 s of wall time). Rows not met or not built yet stand in
+signoff/pending.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Ring P frequency span between full-scale inputs | at least 200 | 225.4 | MHz | ss_1v62_m40c | 225.4 | 325.92 | met on the schematic |
-| Ring N frequency span between full-scale inputs | at least 200 | 225.83 | MHz | ss_1v62_m40c | 225.83 | 325.52 | met on the schematic |
-| Ring P lowest frequency over the full-scale range | at least 60 | 71.608 | MHz | tt_1v80_27c | 71.608 | 104.1 | met on the schematic |
-| Ring N lowest frequency over the full-scale range | at least 60 | 71.692 | MHz | ss_1v62_m40c | 71.692 | 104.13 | met on the schematic |
-| Ring P span, stretch goal | at least 280 | 225.4 | MHz | ss_1v62_m40c | 225.4 | 325.92 | missed on the schematic (stretch) |
-| Ring N span, stretch goal | at least 280 | 225.83 | MHz | ss_1v62_m40c | 225.83 | 325.52 | missed on the schematic (stretch) |
-| Encoded phase against the ring's own tap crossings, every sample, mismatch run | at most 2 | 1 | LSB | tt_1v80_27c vdiff=0.4 sample 1 | 1 | 1 | met on the schematic |
-| SNDR over 5 MHz, 1 MHz input at -6 dBFS (model) | at least 46 |  | dB |  |  |  | not measured |
-| SNDR at typical, stretch goal (model) | at least 54 |  | dB |  |  |  | not measured (stretch) |
-| Mean code over 32 samples, model against transistors, at each of five DC levels | at most 1 |  | LSB |  |  |  | not measured |
-| Each ring's output code against its own tap crossings, every sample (transistors) | at most 4 | 1 | LSB | tt_1v80_27c | 1 | 1 | met on the schematic |
-| Samples flagged as garbled by the encoder (transistors) | at most 0 | 0 |  | tt_1v80_27c | 0 | 0 | met on the schematic |
-| Supply current of transconductor, rings, buffers, samplers and counters | at most 1.5 | 0.93724 | mA | tt_1v80_27c | 0.84928 | 0.93724 | met on the schematic |
-| Each ring's output code against its own tap crossings under a sine input (transistors) | at most 4 |  | LSB |  |  |  | not measured |
-| Both rings oscillating after the supply ramp, from no initial condition | at most 100 | 28.713 | ns | ss_1v62_m40c | 18.747 | 28.713 | met on the schematic |
-| Test-mode word over a 128-clock window against the edges counted in the same transient | at most 1 | 0 |  | tt_1v80_27c | 0 | 0 | met on the schematic |
-| Self-checking logic bench around the model, with the encoder cases | at most 0 | 0 |  | tt_1v80_27c | 0 | 0 | met |
-| Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt_1v80_27c | 0 | 0 | met |
-| Routing violations after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| Setup slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Hold slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Setup slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Stale window of the sampled Gray count after the rising crossing of T0, fastest ring of the corner | at least 0, at most 6 | 0.75465 | LSB | ff_1v98_85c | 0.75465 | 2.4982 | met on the schematic |
-| Delay of the sampled flag after the rising crossing of T5, fastest ring of the corner | at least -1, at most 6 | 0.16989 | LSB | ss_1v62_m40c | 0.16989 | 0.72083 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Margin | Status |
+|---|---|---|---|---|---|---|
+| Ring P frequency span between full-scale inputs | at least 200 | 211.26 | MHz | ss_1v62_m40c | +11.3 MHz (+6%) | met on the schematic |
+| Ring N frequency span between full-scale inputs | at least 200 | 211.26 | MHz | ss_1v62_m40c | +11.3 MHz (+6%) | met on the schematic |
+| Ring P lowest frequency over the full-scale range | at least 60 | 66.01 | MHz | ss_1v62_m40c | +6.01 MHz (+10%) | met on the schematic |
+| Ring N lowest frequency over the full-scale range | at least 60 | 66.01 | MHz | ss_1v62_m40c | +6.01 MHz (+10%) | met on the schematic |
+| Ring P span, stretch goal | at least 280 | 211.26 | MHz | ss_1v62_m40c | -68.7 MHz (-25%) | missed on the schematic (stretch) |
+| Ring N span, stretch goal | at least 280 | 211.26 | MHz | ss_1v62_m40c | -68.7 MHz (-25%) | missed on the schematic (stretch) |
+| Encoded phase against the ring's own tap crossings, every sample, mismatch run | at most 2 | 2 | LSB | tt_1v80_27c vdiff=0.4 sample 1 | +0 LSB (+0%) | met on the schematic |
+| SNDR over 5 MHz, 1 MHz input at -6 dBFS (model) | at least 46 |  | dB |  |  | not measured |
+| SNDR at typical, stretch goal (model) | at least 54 |  | dB |  |  | not measured (stretch) |
+| Mean code over 32 samples, model against transistors, at each of five DC levels | at most 1 |  | LSB |  |  | not measured |
+| Each ring's output code against its own tap crossings, every sample (transistors) | at most 4 | 2 | LSB | tt_1v80_27c | +2 LSB (+50%) | met on the schematic |
+| Samples flagged as garbled by the encoder (transistors) | at most 0 | 0 |  | tt_1v80_27c | +0 | met on the schematic |
+| Supply current of transconductor, rings, buffers, samplers and counters | at most 1.5 | 1.2742 | mA | tt_1v80_27c | +0.226 mA (+15%) | met on the schematic |
+| Each ring's output code against its own tap crossings under a sine input (transistors) | at most 4 | 2 | LSB | tt_1v80_27c | +2 LSB (+50%) | met on the schematic |
+| Both rings oscillating after the supply ramp, from no initial condition | at most 100 | 54.189 | ns | ss_1v62_m40c | +45.8 ns (+46%) | met on the schematic |
+| Test-mode word over a 128-clock window against the edges counted in the same transient | at most 1 | 0 |  | tt_1v80_27c | +1 (+100%) | met on the schematic |
+| Self-checking logic bench around the model, with the encoder cases | at most 0 | 0 |  | tt_1v80_27c | +0 | met |
+| Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt_1v80_27c | +0 | met |
+| Routing violations after the stock OpenROAD flow | at most 0 |  |  |  |  | not measured |
+| Setup slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  | not measured |
+| Hold slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  | not measured |
+| Setup slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  | not measured |
+| Hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  | not measured |
+| Stale window of the sampled Gray count after the rising crossing of T0, fastest ring of the corner | at least 0, at most 6 | 0.75465 | LSB | ff_1v98_85c | +0.755 LSB | met on the schematic |
+| Delay of the sampled flag after the rising crossing of T5, fastest ring of the corner | at least -1, at most 6 | 0.16989 | LSB | ss_1v62_m40c | +1.17 LSB (+117%) | met on the schematic |
+| Third harmonic of the differential tuning at -6 dBFS, from the knots (transistors) | at most -52 | -40.752 | dBc | ff_1v98_85c | -11.2 dBc (-22%) | missed on the schematic |
+| Fifth harmonic of the differential tuning at -6 dBFS, from the knots (transistors) | at most -52 | -72.766 | dBc | tt_1v80_27c | +20.8 dBc (+40%) | met on the schematic |
+| Slow ring at +0.4 V in every mismatch sample | at least 60 | 68.226 | MHz | tt_1v80_27c vdiff=0.4 sample 6 | +8.23 MHz (+14%) | met on the schematic |
 
-The sine bench rerun alone at tt_1v80_27c on commit dfb824e (same netlists,
-present run limits) gave conversion_typical = 1 LSB (at most 4) over 32
-samples of each ring, with no garbled sample, in 1558 s of CPU.
+The drawn ring alone (signoff/ring.toml) passes DRC in the kit's KLayout deck
+and Magic's full rules, matches its schematic in LVS, and starts from a supply
+ramp within 78 ns at the least current that the transconductor
+delivers at each corner.
 
 ![Ring frequency against input at the three corners](doc/tuning.png)
+
+![Ring layout](doc/ring_layout.png)
 
 ## Set-up and use
 

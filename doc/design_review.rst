@@ -49,8 +49,9 @@ the fix that the design carries, and the test or run that covers it.
        could not hold 33 samples, the latency and any settling.
      - serious
      - The counter cell holds its own sample flops. testmode runs 950 ns and
-       takes the word from the logic's register. dc and sine run 270 ns with
-       40 ns of settling.
+       takes the word from the logic's register (1000 ns since the ring
+       was drawn). dc runs 256 ns and sine 250 ns, with the rings started
+       from an initial condition and 20 ns of settling.
      - dc, sine and testmode print every figure at every corner.
    * - 4
      - One dc command per corner exceeded signoff's 30-minute limit for a run

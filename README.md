@@ -80,7 +80,7 @@ all of the set-up:
 
 | command | what it does |
 |---|---|
-| `make sim` | installs the Python packages, draws the ring, runs the whole converter at tt_1v80_27c under a 5 MHz sine (about 15 minutes on an idle machine) and prints each sample's DOUT and both rings' codes |
+| `make sim` | installs the Python packages, draws the ring, runs the whole converter at tt_1v80_27c under a 5 MHz sine (972 s of CPU in the signoff run of 466b603, so about 15 minutes) and prints each sample's DOUT and both rings' codes |
 | `make test` | installs the Python packages, runs the unit tests, builds the logic and the ring's layout, then `signoff run` on every configuration in signoff/ (about an hour on 8 cores) |
 
 `signoff` is the project's sign-off tool. Its last line is the verdict, and

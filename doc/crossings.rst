@@ -26,1311 +26,750 @@ temperature ranges allow, outside CI, by ``make crossings`` (tools/crossings.py)
      - bench
      - figure
      - value
-     - row
-     - limit
-     - result
    * - ss_1v98_m40c
      - gm_dc
      - ictl_p_m400_ua
      - 19.673
-     - 
-     - 
-     - 
    * - ss_1v98_m40c
      - gm_dc
      - ictl_n_m400_ua
      - 123.03
-     - 
-     - 
-     - 
    * - ss_1v98_m40c
      - gm_dc
      - ictl_p_m300_ua
      - 32.231
-     - 
-     - 
-     - 
    * - ss_1v98_m40c
      - gm_dc
      - ictl_n_m300_ua
      - 111.39
-     - 
-     - 
-     - 
    * - ss_1v98_m40c
      - gm_dc
      - ictl_p_m200_ua
      - 45.456
-     - 
-     - 
-     - 
    * - ss_1v98_m40c
      - gm_dc
      - ictl_n_m200_ua
      - 98.786
-     - 
-     - 
-     - 
    * - ss_1v98_m40c
      - gm_dc
      - ictl_p_m100_ua
      - 58.894
-     - 
-     - 
-     - 
    * - ss_1v98_m40c
      - gm_dc
      - ictl_n_m100_ua
      - 85.699
-     - 
-     - 
-     - 
    * - ss_1v98_m40c
      - gm_dc
      - ictl_p_p0_ua
      - 72.353
-     - 
-     - 
-     - 
    * - ss_1v98_m40c
      - gm_dc
      - ictl_n_p0_ua
      - 72.353
-     - 
-     - 
-     - 
    * - ss_1v98_m40c
      - gm_dc
      - ictl_p_p100_ua
      - 85.699
-     - 
-     - 
-     - 
    * - ss_1v98_m40c
      - gm_dc
      - ictl_n_p100_ua
      - 58.894
-     - 
-     - 
-     - 
    * - ss_1v98_m40c
      - gm_dc
      - ictl_p_p200_ua
      - 98.786
-     - 
-     - 
-     - 
    * - ss_1v98_m40c
      - gm_dc
      - ictl_n_p200_ua
      - 45.456
-     - 
-     - 
-     - 
    * - ss_1v98_m40c
      - gm_dc
      - ictl_p_p300_ua
      - 111.39
-     - 
-     - 
-     - 
    * - ss_1v98_m40c
      - gm_dc
      - ictl_n_p300_ua
      - 32.231
-     - 
-     - 
-     - 
    * - ss_1v98_m40c
      - gm_dc
      - ictl_p_p400_ua
      - 123.03
-     - 
-     - 
-     - 
    * - ss_1v98_m40c
      - gm_dc
      - ictl_n_p400_ua
      - 19.673
-     - 
-     - 
-     - 
    * - ss_1v98_m40c
      - gm_dc
      - ictl_min_ua
      - 19.673
-     - 
-     - 
-     - 
    * - ss_1v98_m40c
      - gm_dc
      - supply_ua
      - 223.12
-     - 
-     - 
-     - 
    * - ss_1v98_m40c
      - gm_dc
      - tail_margin_mv
      - 69.41
-     - 
-     - 
-     - 
    * - ss_1v98_m40c
      - gm_dc
      - mirror_margin_mv
      - 828.39
-     - 
-     - 
-     - 
    * - ss_1v98_m40c
      - span
      - in_least
      - 1.9674e-05
-     - 
-     - 
-     - 
    * - ss_1v98_m40c
      - span
      - ip_least
      - 1.9674e-05
-     - 
-     - 
-     - 
    * - ss_1v98_m40c
      - span
      - span_p_mhz
      - 281.25
-     - ring_span_p
-     - min 200
-     - met
    * - ss_1v98_m40c
      - span
      - span_n_mhz
      - 281.25
-     - ring_span_n
-     - min 200
-     - met
    * - ss_1v98_m40c
      - span
      - fmin_p_mhz
      - 73.605
-     - ring_fmin_p
-     - min 60
-     - met
    * - ss_1v98_m40c
      - span
      - fmin_n_mhz
      - 73.605
-     - ring_fmin_n
-     - min 60
-     - met
    * - ss_1v98_m40c
      - span
      - fmax_p_mhz
      - 354.85
-     - 
-     - 
-     - 
    * - ss_1v98_m40c
      - span
      - fmax_n_mhz
      - 354.85
-     - 
-     - 
-     - 
    * - ss_1v98_m40c
      - span
      - f0_p_mhz
      - 245.6
-     - 
-     - 
-     - 
    * - ss_1v98_m40c
      - span
      - f0_n_mhz
      - 245.6
-     - 
-     - 
-     - 
    * - ss_1v98_m40c
      - span
      - ictl_least_p_ua
      - 19.674
-     - 
-     - 
-     - 
    * - ss_1v98_m40c
      - span
      - ictl_least_n_ua
      - 19.674
-     - 
-     - 
-     - 
    * - ss_1v98_m40c
      - startup
      - start_ns
      - 53.362
-     - ring_startup
-     - max 100
-     - met
    * - ss_1v98_m40c
      - counter
      - gray_delay_ns
      - 0.58527
-     - 
-     - 
-     - 
    * - ss_1v98_m40c
      - counter
      - flag_delay_ns
      - 0.50519
-     - 
-     - 
-     - 
    * - ss_1v98_m40c
      - counter
      - clkd_delay_ns
      - 0.63487
-     - 
-     - 
-     - 
    * - ss_1v98_m40c
      - counter
      - clkl_delay_ns
      - 0.1695
-     - 
-     - 
-     - 
    * - ss_1v98_m40c
      - counter
      - sample_settle_ns
      - 0.91536
-     - 
-     - 
-     - 
    * - ss_1v98_m40c
      - counter
      - tens1
      - 1.1437e-08
-     - 
-     - 
-     - 
    * - ss_1v98_m40c
      - counter
      - tens0
      - 1.0033e-07
-     - 
-     - 
-     - 
    * - ss_1v98_m40c
      - counter
      - ten
      - 8.0796e-09
-     - 
-     - 
-     - 
    * - ss_1v98_m40c
      - counter
      - ens_delay_cycles
      - 1.5106
-     - 
-     - 
-     - 
    * - ss_1v98_m40c
      - counter
      - count_expected
      - 40
-     - 
-     - 
-     - 
    * - ss_1v98_m40c
      - counter
      - count_read
      - 40
-     - 
-     - 
-     - 
    * - ss_1v98_m40c
      - counter
      - count_error
      - 0
-     - 
-     - 
-     - 
    * - ss_1v98_m40c
      - counter
      - hold_error
      - 0
-     - 
-     - 
-     - 
    * - ss_1v98_m40c
      - counter
      - ones_cleared
      - 0
-     - 
-     - 
-     - 
    * - ff_1v62_85c
      - gm_dc
      - ictl_p_m400_ua
      - 17.988
-     - 
-     - 
-     - 
    * - ff_1v62_85c
      - gm_dc
      - ictl_n_m400_ua
      - 127.34
-     - 
-     - 
-     - 
    * - ff_1v62_85c
      - gm_dc
      - ictl_p_m300_ua
      - 30.449
-     - 
-     - 
-     - 
    * - ff_1v62_85c
      - gm_dc
      - ictl_n_m300_ua
      - 115.49
-     - 
-     - 
-     - 
    * - ff_1v62_85c
      - gm_dc
      - ictl_p_m200_ua
      - 44.295
-     - 
-     - 
-     - 
    * - ff_1v62_85c
      - gm_dc
      - ictl_n_m200_ua
      - 102.12
-     - 
-     - 
-     - 
    * - ff_1v62_85c
      - gm_dc
      - ictl_p_m100_ua
      - 58.753
-     - 
-     - 
-     - 
    * - ff_1v62_85c
      - gm_dc
      - ictl_n_m100_ua
      - 87.959
-     - 
-     - 
-     - 
    * - ff_1v62_85c
      - gm_dc
      - ictl_p_p0_ua
      - 73.405
-     - 
-     - 
-     - 
    * - ff_1v62_85c
      - gm_dc
      - ictl_n_p0_ua
      - 73.405
-     - 
-     - 
-     - 
    * - ff_1v62_85c
      - gm_dc
      - ictl_p_p100_ua
      - 87.959
-     - 
-     - 
-     - 
    * - ff_1v62_85c
      - gm_dc
      - ictl_n_p100_ua
      - 58.753
-     - 
-     - 
-     - 
    * - ff_1v62_85c
      - gm_dc
      - ictl_p_p200_ua
      - 102.12
-     - 
-     - 
-     - 
    * - ff_1v62_85c
      - gm_dc
      - ictl_n_p200_ua
      - 44.295
-     - 
-     - 
-     - 
    * - ff_1v62_85c
      - gm_dc
      - ictl_p_p300_ua
      - 115.49
-     - 
-     - 
-     - 
    * - ff_1v62_85c
      - gm_dc
      - ictl_n_p300_ua
      - 30.449
-     - 
-     - 
-     - 
    * - ff_1v62_85c
      - gm_dc
      - ictl_p_p400_ua
      - 127.34
-     - 
-     - 
-     - 
    * - ff_1v62_85c
      - gm_dc
      - ictl_n_p400_ua
      - 17.988
-     - 
-     - 
-     - 
    * - ff_1v62_85c
      - gm_dc
      - ictl_min_ua
      - 17.988
-     - 
-     - 
-     - 
    * - ff_1v62_85c
      - gm_dc
      - supply_ua
      - 226.91
-     - 
-     - 
-     - 
    * - ff_1v62_85c
      - gm_dc
      - tail_margin_mv
      - 161.34
-     - 
-     - 
-     - 
    * - ff_1v62_85c
      - gm_dc
      - mirror_margin_mv
      - 385.4
-     - 
-     - 
-     - 
    * - ff_1v62_85c
      - span
      - in_least
      - 1.7989e-05
-     - 
-     - 
-     - 
    * - ff_1v62_85c
      - span
      - ip_least
      - 1.7989e-05
-     - 
-     - 
-     - 
    * - ff_1v62_85c
      - span
      - span_p_mhz
      - 351.08
-     - ring_span_p
-     - min 200
-     - met
    * - ff_1v62_85c
      - span
      - span_n_mhz
      - 351.08
-     - ring_span_n
-     - min 200
-     - met
    * - ff_1v62_85c
      - span
      - fmin_p_mhz
      - 64.22
-     - ring_fmin_p
-     - min 60
-     - met
    * - ff_1v62_85c
      - span
      - fmin_n_mhz
      - 64.22
-     - ring_fmin_n
-     - min 60
-     - met
    * - ff_1v62_85c
      - span
      - fmax_p_mhz
      - 415.31
-     - 
-     - 
-     - 
    * - ff_1v62_85c
      - span
      - fmax_n_mhz
      - 415.31
-     - 
-     - 
-     - 
    * - ff_1v62_85c
      - span
      - f0_p_mhz
      - 298.43
-     - 
-     - 
-     - 
    * - ff_1v62_85c
      - span
      - f0_n_mhz
      - 298.43
-     - 
-     - 
-     - 
    * - ff_1v62_85c
      - span
      - ictl_least_p_ua
      - 17.989
-     - 
-     - 
-     - 
    * - ff_1v62_85c
      - span
      - ictl_least_n_ua
      - 17.989
-     - 
-     - 
-     - 
    * - ff_1v62_85c
      - startup
      - start_ns
      - 50.2
-     - ring_startup
-     - max 100
-     - met
    * - ff_1v62_85c
      - counter
      - gray_delay_ns
      - 0.57606
-     - 
-     - 
-     - 
    * - ff_1v62_85c
      - counter
      - flag_delay_ns
      - 0.47586
-     - 
-     - 
-     - 
    * - ff_1v62_85c
      - counter
      - clkd_delay_ns
      - 0.60326
-     - 
-     - 
-     - 
    * - ff_1v62_85c
      - counter
      - clkl_delay_ns
      - 0.16622
-     - 
-     - 
-     - 
    * - ff_1v62_85c
      - counter
      - sample_settle_ns
      - 0.88576
-     - 
-     - 
-     - 
    * - ff_1v62_85c
      - counter
      - tens1
      - 1.3968e-08
-     - 
-     - 
-     - 
    * - ff_1v62_85c
      - counter
      - tens0
      - 1.2824e-07
-     - 
-     - 
-     - 
    * - ff_1v62_85c
      - counter
      - ten
      - 8.0792e-09
-     - 
-     - 
-     - 
    * - ff_1v62_85c
      - counter
      - ens_delay_cycles
      - 2.0611
-     - 
-     - 
-     - 
    * - ff_1v62_85c
      - counter
      - count_expected
      - 40
-     - 
-     - 
-     - 
    * - ff_1v62_85c
      - counter
      - count_read
      - 40
-     - 
-     - 
-     - 
    * - ff_1v62_85c
      - counter
      - count_error
      - 0
-     - 
-     - 
-     - 
    * - ff_1v62_85c
      - counter
      - hold_error
      - 0
-     - 
-     - 
-     - 
    * - ff_1v62_85c
      - counter
      - ones_cleared
      - 0
-     - 
-     - 
-     - 
    * - ss_1v62_m40c_low_rc
      - gm_dc
      - ictl_p_m400_ua
      - 7.5045
-     - 
-     - 
-     - 
    * - ss_1v62_m40c_low_rc
      - gm_dc
      - ictl_n_m400_ua
      - 124.81
-     - 
-     - 
-     - 
    * - ss_1v62_m40c_low_rc
      - gm_dc
      - ictl_p_m300_ua
      - 19.789
-     - 
-     - 
-     - 
    * - ss_1v62_m40c_low_rc
      - gm_dc
      - ictl_n_m300_ua
      - 112.95
-     - 
-     - 
-     - 
    * - ss_1v62_m40c_low_rc
      - gm_dc
      - ictl_p_m200_ua
      - 34.706
-     - 
-     - 
-     - 
    * - ss_1v62_m40c_low_rc
      - gm_dc
      - ictl_n_m200_ua
      - 98.493
-     - 
-     - 
-     - 
    * - ss_1v62_m40c_low_rc
      - gm_dc
      - ictl_p_m100_ua
      - 50.604
-     - 
-     - 
-     - 
    * - ss_1v62_m40c_low_rc
      - gm_dc
      - ictl_n_m100_ua
      - 82.895
-     - 
-     - 
-     - 
    * - ss_1v62_m40c_low_rc
      - gm_dc
      - ictl_p_p0_ua
      - 66.8
-     - 
-     - 
-     - 
    * - ss_1v62_m40c_low_rc
      - gm_dc
      - ictl_n_p0_ua
      - 66.8
-     - 
-     - 
-     - 
    * - ss_1v62_m40c_low_rc
      - gm_dc
      - ictl_p_p100_ua
      - 82.895
-     - 
-     - 
-     - 
    * - ss_1v62_m40c_low_rc
      - gm_dc
      - ictl_n_p100_ua
      - 50.604
-     - 
-     - 
-     - 
    * - ss_1v62_m40c_low_rc
      - gm_dc
      - ictl_p_p200_ua
      - 98.493
-     - 
-     - 
-     - 
    * - ss_1v62_m40c_low_rc
      - gm_dc
      - ictl_n_p200_ua
      - 34.706
-     - 
-     - 
-     - 
    * - ss_1v62_m40c_low_rc
      - gm_dc
      - ictl_p_p300_ua
      - 112.95
-     - 
-     - 
-     - 
    * - ss_1v62_m40c_low_rc
      - gm_dc
      - ictl_n_p300_ua
      - 19.789
-     - 
-     - 
-     - 
    * - ss_1v62_m40c_low_rc
      - gm_dc
      - ictl_p_p400_ua
      - 124.81
-     - 
-     - 
-     - 
    * - ss_1v62_m40c_low_rc
      - gm_dc
      - ictl_n_p400_ua
      - 7.5045
-     - 
-     - 
-     - 
    * - ss_1v62_m40c_low_rc
      - gm_dc
      - ictl_min_ua
      - 7.5045
-     - 
-     - 
-     - 
    * - ss_1v62_m40c_low_rc
      - gm_dc
      - supply_ua
      - 210.92
-     - 
-     - 
-     - 
    * - ss_1v62_m40c_low_rc
      - gm_dc
      - tail_margin_mv
      - 90.55
-     - 
-     - 
-     - 
    * - ss_1v62_m40c_low_rc
      - gm_dc
      - mirror_margin_mv
      - 458.88
-     - 
-     - 
-     - 
    * - ss_1v62_m40c_low_rc
      - span
-     - 
-     - 
-     - 
      - 
      - failed to run
    * - ss_1v62_m40c_low_rc
      - startup
      - start_ns
      - 54.156
-     - ring_startup
-     - max 100
-     - met
    * - ss_1v62_m40c_low_rc
      - counter
      - gray_delay_ns
      - 0.99464
-     - 
-     - 
-     - 
    * - ss_1v62_m40c_low_rc
      - counter
      - flag_delay_ns
      - 0.82537
-     - 
-     - 
-     - 
    * - ss_1v62_m40c_low_rc
      - counter
      - clkd_delay_ns
      - 1.0474
-     - 
-     - 
-     - 
    * - ss_1v62_m40c_low_rc
      - counter
      - clkl_delay_ns
      - 0.27082
-     - 
-     - 
-     - 
    * - ss_1v62_m40c_low_rc
      - counter
      - sample_settle_ns
      - 1.5895
-     - 
-     - 
-     - 
    * - ss_1v62_m40c_low_rc
      - counter
      - tens1
      - 1.145e-08
-     - 
-     - 
-     - 
    * - ss_1v62_m40c_low_rc
      - counter
      - tens0
      - 1.2859e-07
-     - 
-     - 
-     - 
    * - ss_1v62_m40c_low_rc
      - counter
      - ten
      - 8.1012e-09
-     - 
-     - 
-     - 
    * - ss_1v62_m40c_low_rc
      - counter
      - g0
      - 1.62
-     - 
-     - 
-     - 
    * - ss_1v62_m40c_low_rc
      - counter
      - ens_delay_cycles
      - 1.1722
-     - 
-     - 
-     - 
    * - ss_1v62_m40c_low_rc
      - counter
      - count_expected
      - 41
-     - 
-     - 
-     - 
    * - ss_1v62_m40c_low_rc
      - counter
      - count_read
      - 41
-     - 
-     - 
-     - 
    * - ss_1v62_m40c_low_rc
      - counter
      - count_error
      - 0
-     - 
-     - 
-     - 
    * - ss_1v62_m40c_low_rc
      - counter
      - hold_error
      - 0
-     - 
-     - 
-     - 
    * - ss_1v62_m40c_low_rc
      - counter
      - ones_cleared
      - 0
-     - 
-     - 
-     - 
    * - ff_1v98_85c_high_rc
      - gm_dc
      - ictl_p_m400_ua
      - 36.996
-     - 
-     - 
-     - 
    * - ff_1v98_85c_high_rc
      - gm_dc
      - ictl_n_m400_ua
      - 130.89
-     - 
-     - 
-     - 
    * - ff_1v98_85c_high_rc
      - gm_dc
      - ictl_p_m300_ua
      - 48.466
-     - 
-     - 
-     - 
    * - ff_1v98_85c_high_rc
      - gm_dc
      - ictl_n_m300_ua
      - 119.97
-     - 
-     - 
-     - 
    * - ff_1v98_85c_high_rc
      - gm_dc
      - ictl_p_m200_ua
      - 60.367
-     - 
-     - 
-     - 
    * - ff_1v98_85c_high_rc
      - gm_dc
      - ictl_n_m200_ua
      - 108.47
-     - 
-     - 
-     - 
    * - ff_1v98_85c_high_rc
      - gm_dc
      - ictl_p_m100_ua
      - 72.452
-     - 
-     - 
-     - 
    * - ff_1v98_85c_high_rc
      - gm_dc
      - ictl_n_m100_ua
      - 96.618
-     - 
-     - 
-     - 
    * - ff_1v98_85c_high_rc
      - gm_dc
      - ictl_p_p0_ua
      - 84.573
-     - 
-     - 
-     - 
    * - ff_1v98_85c_high_rc
      - gm_dc
      - ictl_n_p0_ua
      - 84.573
-     - 
-     - 
-     - 
    * - ff_1v98_85c_high_rc
      - gm_dc
      - ictl_p_p100_ua
      - 96.618
-     - 
-     - 
-     - 
    * - ff_1v98_85c_high_rc
      - gm_dc
      - ictl_n_p100_ua
      - 72.452
-     - 
-     - 
-     - 
    * - ff_1v98_85c_high_rc
      - gm_dc
      - ictl_p_p200_ua
      - 108.47
-     - 
-     - 
-     - 
    * - ff_1v98_85c_high_rc
      - gm_dc
      - ictl_n_p200_ua
      - 60.367
-     - 
-     - 
-     - 
    * - ff_1v98_85c_high_rc
      - gm_dc
      - ictl_p_p300_ua
      - 119.97
-     - 
-     - 
-     - 
    * - ff_1v98_85c_high_rc
      - gm_dc
      - ictl_n_p300_ua
      - 48.466
-     - 
-     - 
-     - 
    * - ff_1v98_85c_high_rc
      - gm_dc
      - ictl_p_p400_ua
      - 130.89
-     - 
-     - 
-     - 
    * - ff_1v98_85c_high_rc
      - gm_dc
      - ictl_n_p400_ua
      - 36.996
-     - 
-     - 
-     - 
    * - ff_1v98_85c_high_rc
      - gm_dc
      - ictl_min_ua
      - 36.996
-     - 
-     - 
-     - 
    * - ff_1v98_85c_high_rc
      - gm_dc
      - supply_ua
      - 251.94
-     - 
-     - 
-     - 
    * - ff_1v98_85c_high_rc
      - gm_dc
      - tail_margin_mv
      - 143.83
-     - 
-     - 
-     - 
    * - ff_1v98_85c_high_rc
      - gm_dc
      - mirror_margin_mv
      - 750.64
-     - 
-     - 
-     - 
    * - ff_1v98_85c_high_rc
      - span
      - in_least
      - 3.6997e-05
-     - 
-     - 
-     - 
    * - ff_1v98_85c_high_rc
      - span
      - ip_least
      - 3.6997e-05
-     - 
-     - 
-     - 
    * - ff_1v98_85c_high_rc
      - span
      - span_p_mhz
      - 319.96
-     - ring_span_p
-     - min 200
-     - met
    * - ff_1v98_85c_high_rc
      - span
      - span_n_mhz
      - 319.96
-     - ring_span_n
-     - min 200
-     - met
    * - ff_1v98_85c_high_rc
      - span
      - fmin_p_mhz
      - 94.135
-     - ring_fmin_p
-     - min 60
-     - met
    * - ff_1v98_85c_high_rc
      - span
      - fmin_n_mhz
      - 94.135
-     - ring_fmin_n
-     - min 60
-     - met
    * - ff_1v98_85c_high_rc
      - span
      - fmax_p_mhz
      - 414.1
-     - 
-     - 
-     - 
    * - ff_1v98_85c_high_rc
      - span
      - fmax_n_mhz
      - 414.1
-     - 
-     - 
-     - 
    * - ff_1v98_85c_high_rc
      - span
      - f0_p_mhz
      - 265.27
-     - 
-     - 
-     - 
    * - ff_1v98_85c_high_rc
      - span
      - f0_n_mhz
      - 265.27
-     - 
-     - 
-     - 
    * - ff_1v98_85c_high_rc
      - span
      - ictl_least_p_ua
      - 36.997
-     - 
-     - 
-     - 
    * - ff_1v98_85c_high_rc
      - span
      - ictl_least_n_ua
      - 36.997
-     - 
-     - 
-     - 
    * - ff_1v98_85c_high_rc
      - startup
      - start_ns
      - 50.019
-     - ring_startup
-     - max 100
-     - met
    * - ff_1v98_85c_high_rc
      - counter
      - gray_delay_ns
      - 0.43042
-     - 
-     - 
-     - 
    * - ff_1v98_85c_high_rc
      - counter
      - flag_delay_ns
      - 0.35934
-     - 
-     - 
-     - 
    * - ff_1v98_85c_high_rc
      - counter
      - clkd_delay_ns
      - 0.45689
-     - 
-     - 
-     - 
    * - ff_1v98_85c_high_rc
      - counter
      - clkl_delay_ns
      - 0.12963
-     - 
-     - 
-     - 
    * - ff_1v98_85c_high_rc
      - counter
      - sample_settle_ns
      - 0.63185
-     - 
-     - 
-     - 
    * - ff_1v98_85c_high_rc
      - counter
      - tens1
      - 1.1308e-08
-     - 
-     - 
-     - 
    * - ff_1v98_85c_high_rc
      - counter
      - tens0
      - 1.0019e-07
-     - 
-     - 
-     - 
    * - ff_1v98_85c_high_rc
      - counter
      - ten
      - 8.0677e-09
-     - 
-     - 
-     - 
    * - ff_1v98_85c_high_rc
      - counter
      - ens_delay_cycles
      - 1.4581
-     - 
-     - 
-     - 
    * - ff_1v98_85c_high_rc
      - counter
      - count_expected
      - 40
-     - 
-     - 
-     - 
    * - ff_1v98_85c_high_rc
      - counter
      - count_read
      - 40
-     - 
-     - 
-     - 
    * - ff_1v98_85c_high_rc
      - counter
      - count_error
      - 0
-     - 
-     - 
-     - 
    * - ff_1v98_85c_high_rc
      - counter
      - hold_error
      - 0
-     - 
-     - 
-     - 
    * - ff_1v98_85c_high_rc
      - counter
      - ones_cleared
      - 0
-     - 
-     - 
-     - 
 
 signoff's own verdict on each row in these runs:
 

@@ -39,20 +39,11 @@ def test_garbled_figure_fails():
         crossings.parse_result("span ff_1v62_85c: the measure nb found nothing\n", "span", "ff_1v62_85c")
 
 
-def test_verdict_both_sides():
-    assert crossings.verdict(59.1, 60, None) == "missed"
-    assert crossings.verdict(61.2, 60, None) == "met"
-    assert crossings.verdict(101, None, 100) == "missed"
-    assert crossings.verdict(99, None, 100) == "met"
-    assert crossings.verdict(-1.5, -1, 6) == "missed"
-    assert crossings.verdict(6.5, -1, 6) == "missed"
-
-
 def test_report_lists_failed_runs():
     text = crossings.report([("span", "ff_1v62_85c", {"fmin_p_mhz": 59.1}, None),
                              ("counter", "ss_1v98_m40c", {}, "no result line")], "abc1234")
     assert "abc1234" in text
-    assert "missed" in text
+    assert "59.1" in text
     assert "counter at ss_1v98_m40c: no result line" in text
 
 

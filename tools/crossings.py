@@ -7,7 +7,6 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -60,26 +59,6 @@ def parse_result(text, bench, corner):
     raise CrossingError(f"{bench} {corner}: no result line")
 
 
-def limits():
-    """min and max of every row, by bench figure, from the configuration and its locked limits."""
-    rows = {}
-    for path in ("signoff/catro.limits.toml", "signoff/catro.toml"):
-        with open(os.path.join(ROOT, path), "rb") as handle:
-            for spec in tomllib.load(handle).get("spec", []):
-                if spec.get("stretch") or "corners" in spec or "samples" in spec:
-                    continue
-                rows.setdefault(spec["figure"], []).append((spec["name"], spec.get("min"), spec.get("max")))
-    return rows
-
-
-def verdict(value, low, high):
-    if low is not None and value < low:
-        return "missed"
-    if high is not None and value > high:
-        return "missed"
-    return "met"
-
-
 def row_lines(text):
     """signoff's own verdict on each row that the run measured."""
     return [line.strip()[4:] for line in text.splitlines() if line.startswith("row ")]
@@ -119,7 +98,6 @@ def reread(out, bench, corner):
 
 
 def report(results, commit):
-    rows = limits()
     lines = ["Crossings", "=========", "",
              "Each block's shortest bench was run once at the crossings that the specification's supply and",
              "temperature ranges allow, outside CI, by ``make crossings`` (tools/crossings.py), on commit",
@@ -128,24 +106,17 @@ def report(results, commit):
     for name, process, vdd, temp, passives, words in CROSSINGS:
         lines += [f"   * - {name}", f"     - {words} ({process}, {vdd} V, {temp} C, {passives} R and C)"]
     lines += ["", ".. list-table:: Results", "   :header-rows: 1", "",
-              "   * - crossing", "     - bench", "     - figure", "     - value", "     - row", "     - limit",
-              "     - result"]
+              "   * - crossing", "     - bench", "     - figure", "     - value"]
     failures = []
     for bench, corner, figures, error in results:
         if error:
             failures.append(f"{bench} at {corner}: {error}")
-            lines += [f"   * - {corner}", f"     - {bench}", "     - ", "     - ", "     - ", "     - ",
-                      "     - failed to run"]
+            lines += [f"   * - {corner}", f"     - {bench}", "     - ", "     - failed to run"]
             continue
         for name, value in figures.items():
             if isinstance(value, tuple):
                 continue
-            for row, low, high in rows.get(f"{bench}.{name}", [("", None, None)]):
-                limit = " ".join(part for part in (f"min {low:g}" if low is not None else "",
-                                                   f"max {high:g}" if high is not None else "") if part)
-                result = verdict(value, low, high) if row else ""
-                lines += [f"   * - {corner}", f"     - {bench}", f"     - {name}", f"     - {value:g}",
-                          f"     - {row}", f"     - {limit}", f"     - {result}"]
+            lines += [f"   * - {corner}", f"     - {bench}", f"     - {name}", f"     - {value:g}"]
     verdicts = [f"- {bench} at {corner}: {line}" for (bench, corner), found in VERDICTS.items() for line in found]
     if verdicts:
         lines += ["", "signoff's own verdict on each row in these runs:", ""] + verdicts
@@ -163,8 +134,19 @@ def main():
     config = os.path.join(out, "crossings.toml")
     with open(config, "w") as handle:
         handle.write(config_text())
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "unknown"
+    # the report names the commit that the runs were made on, kept beside them
+    stamp = os.path.join(out, "commit.txt")
+    if again:
+        try:
+            with open(stamp) as handle:
+                commit = handle.read().strip()
+        except OSError:
+            raise SystemExit(f"{stamp}: no record of the commit that the runs were made on")
+    else:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                                text=True).stdout.strip() or "unknown"
+        with open(stamp, "w") as handle:
+            handle.write(commit + "\n")
     jobs = [(bench, corner[0]) for corner in CROSSINGS for bench in BENCHES]
     if again:
         results = [reread(out, *job) for job in jobs]

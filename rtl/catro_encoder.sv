@@ -7,9 +7,8 @@ module catro_encoder (
   // taps alternate in polarity along the ring
   localparam logic [14:0] ODD_TAPS = 15'h2aaa;
 
-  // a mismatch against the clean code is a bubble only this close to the front
-  localparam int BUBBLE_BELOW = 4;
-  localparam int BUBBLE_ABOVE = 3;
+  // reorderings of up to this many adjacent transitions are decoded
+  localparam int BUBBLE_SPAN = 6;
 
   // the second window starts this many taps into the circular code
   localparam int SHIFT = 8;
@@ -25,31 +24,31 @@ module catro_encoder (
   // trusted only when the front sits away from the window's edges.
   function automatic placement_t place(input logic [14:0] window, input int start);
     placement_t result;
-    int ones;
+    logic [14:0] run;
+    logic [14:0] mismatch;
+    logic [14:0] beyond;
     int boundary;
     int position;
-    logic expected;
-    ones = 0;
-    for (int i = 0; i < 15; i++)
-      ones += int'(window[i]);
 
-    if (window[0]) begin
-      boundary = ones;
-      position = start + ones - 1;
-    end else begin
-      boundary = 15 - ones;
-      position = start + 29 - ones;
-    end
+    // invert a window that starts with zeros
+    run      = window[0] ? window : ~window;
+    boundary = $countones(run);
+    position = window[0] ? start + boundary - 1 : start + boundary + 14;
     if (position >= 30)
       position -= 30;
 
-    result.placed = 1'b1;
-    for (int i = 0; i < 15; i++) begin
-      expected = window[0] ? (i < ones) : (i >= 15 - ones);
-      if (window[i] != expected && (i < boundary - BUBBLE_BELOW || i > boundary + BUBBLE_ABOVE))
-        result.placed = 1'b0;
-    end
+    // mismatches against the clean code of the result
+    mismatch = run ^ ~(15'h7fff << boundary);
 
+    // beyond[i] flags a mismatch at bit i or above
+    beyond   = mismatch;
+    beyond  |= beyond >> 1;
+    beyond  |= beyond >> 2;
+    beyond  |= beyond >> 4;
+    beyond  |= beyond >> 8;
+
+    // placed when every mismatch lies within BUBBLE_SPAN adjacent bits
+    result.placed = !(|(mismatch & (beyond >> BUBBLE_SPAN)));
     result.phase  = position[4:0];
     result.margin = (boundary < 15 - boundary) ? boundary[3:0] : 4'(15 - boundary);
     return result;

@@ -18,7 +18,9 @@ Each tap bit is inverted on odd taps, and the 15 bits b and their complement for
 
 The encoder follows the ones-counter encoding of Design of VCO-based ADCs, Paper H, sections 4.3 to 4.7. Two windows of 15 bits are taken from the circular code, one starting at bit 0 and one at bit 8. In each window the number of ones places the front, and the window's first bit tells which half of the period it lies in. Reordered transitions near the front leave the number of ones unchanged, so a bubble costs nothing as long as it stays inside the window. The window whose front lies farther from its own edges is used, so a bubble across the wrap at tap 0 or tap 14 is read in the other window.
 
-A window places the code only if every bit that differs from the clean code of its result lies within 4 bits below or 3 bits above the front. When neither window places the code, the sample is garbled. Every order of up to five adjacent transitions is decoded to the exact number of transitions that have occurred.
+A window places the code only if the bits that differ from the clean code of its result lie within six adjacent bits. A reordering of up to six adjacent transitions changes only the bits of its own group, and at least one of the two windows holds that group clear of its first bit, so that window places the code exactly. When neither window places the code, the sample is garbled.
+
+Every order of up to six adjacent transitions is decoded to the exact number of transitions that have occurred. These orders give 960 distinct words, and no other word is placed. Two fronts, a stray bit far from the front and alternating bits are therefore flagged as garbled.
 
 ## Phase join and output code
 
@@ -95,7 +97,7 @@ The vvp path is relative to the directory that ngspice runs in, so a deck run by
 
 | testbench | checks |
 |---|---|
-| tb_encoder | hand-made words, every clean code, bubbles across the wrap at tap 0 and tap 14 in both orders, every order of 2 to 5 adjacent transitions at every position (within 2 LSB), garbled words flagged |
+| tb_encoder | hand-made words, every clean code, bubbles across the wrap at tap 0 and tap 14 in both orders, every order of 2 to 6 adjacent transitions at every position and after every number of them (within 2 LSB and not flagged, worst error and flagged share printed for each width), garbled words flagged |
 | tb_join | every phase, count, count delay 0 to 6 LSB, flag delay -1 to 6 LSB and encoder error of ±2 LSB (joined phase within 2 LSB) |
 | tb_testmode | ring pairs from 50 to 450 MHz with a fixed-seed random phase, both windows, two windows each: word within ±1 count of the TC edges while EN is high, EN and CLR_B pulse lengths, scan framing |
 | tb_converter | ring pairs at constant frequencies: DOUT against the model's sampled advances, mean code against 30 (f_p - f_n) / 160 MHz, and a garbled word that sets ERR while DOUT holds |

@@ -5,6 +5,7 @@ import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 
+from .icarus import build, simulate_model
 from .converter import code_error, core_names, garbled_count, mean_current_ma, ring_samples
 from .report import environment, figure, run
 from .tuning import differential, harmonics, write_knots
@@ -23,6 +24,9 @@ PARALLEL = 2
 
 # the model-agreement row takes the mean code over 32 samples
 SAMPLES = 32
+
+# clocks before the model's first code, past its reset and latency
+MODEL_SETTLE = 8
 
 
 def inline(path):
@@ -180,21 +184,31 @@ def main():
     figure("hd3_dbc", hd3)
     figure("hd5_dbc", hd5)
 
+    # the model on this corner's own knots, over as many samples as the transistors
+    image = build(folder)
+
     for vdiff in LEVELS:
         name = level_name(vdiff)
         table = core_names(read_table(os.path.join(folder, f"{name}.txt")))
         garbled = 0
+        means = {}
         for ring in ("p", "n"):
             samples = ring_samples(table, ring, vdd, SETTLE)
             if len(samples) < SAMPLES:
                 raise WaveError(f"{name} ring {ring}: {len(samples)} samples, the mean code needs {SAMPLES}")
             samples = samples[:SAMPLES]
             figure("code_error_lsb", code_error(samples))
-            print(f"{name} ring {ring}: {len(samples)} samples, mean code "
-                  f"{sum(s['advance'] for s in samples) / len(samples):.2f} LSB")
+            means[ring] = sum(s["advance"] for s in samples) / len(samples)
+            print(f"{name} ring {ring}: {len(samples)} samples, mean code {means[ring]:.2f} LSB")
             garbled = max(garbled, garbled_count(samples))
         figure("garbled_samples", garbled)
         figure("idd_ma", mean_current_ma(table, SETTLE))
+
+        codes = simulate_model(image, os.path.join(folder, "knots.txt"), os.path.join(folder, f"model_{name}.txt"),
+                               samples=SAMPLES, settle=MODEL_SETTLE, offset=f"{vdiff:.4f}", amplitude=0)
+        model_mean = float(codes.mean())
+        print(f"{name}: mean code {means['p'] - means['n']:.3f} LSB on transistors, {model_mean:.3f} LSB on the model")
+        figure("model_error_lsb", abs(model_mean - (means["p"] - means["n"])))
 
 
 if __name__ == "__main__":

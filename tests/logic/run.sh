@@ -5,17 +5,18 @@ build="$root/build/logic"
 mkdir -p "$build" || exit 2
 
 rtl=$(ls "$root"/rtl/catro_*.sv | grep -v catro_cosim.sv)
-model="$root/tests/logic/catro_ring_model.sv"
+model="$root/tests/logic/catro_ring_model.sv $root/model/catro_model.sv"
+knots="$root/tests/cases/knots_curved.txt"
 failures=0
 unknown=0
 
 # a testbench that cannot be built or run, or prints no result, stops the run
-for bench in encoder join testmode converter reset; do
+for bench in encoder join testmode converter model reset; do
   image="$build/tb_$bench.vvp"
   log="$build/tb_$bench.log"
 
-  iverilog -g2012 -Wno-timescale -s "tb_$bench" -o "$image" $rtl "$model" "$root/tests/logic/tb_$bench.sv" || exit 1
-  if ! vvp -n "$image" > "$log" 2>&1; then
+  iverilog -g2012 -Wno-timescale -s "tb_$bench" -o "$image" $rtl $model "$root/tests/logic/tb_$bench.sv" || exit 1
+  if ! vvp -n "$image" "+knots=$knots" > "$log" 2>&1; then
     cat "$log" >&2
     exit 1
   fi

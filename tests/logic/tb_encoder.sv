@@ -9,6 +9,9 @@ module tb_encoder;
   int          cases = 0;
   int          worst = 0;
 
+  // error of the last decoded word in LSB, -1 when flagged
+  int          error;
+
   catro_encoder dut (.ph(ph), .phase(phase), .garbled(garbled));
 
   function automatic int distance(input int a, input int b);
@@ -38,12 +41,13 @@ module tb_encoder;
     ph = word;
     #1;
     cases++;
-    if (garbled || distance(int'(phase), truth) > tolerance) begin
+    error = garbled ? -1 : distance(int'(phase), truth);
+    if (garbled || error > tolerance) begin
       failures++;
       if (failures <= 20)
         $display("FAIL encoder %s: ph=%h phase=%0d garbled=%b expected %0d", label, word, phase, garbled, truth);
-    end else if (distance(int'(phase), truth) > worst) begin
-      worst = distance(int'(phase), truth);
+    end else if (error > worst) begin
+      worst = error;
     end
   endtask
 
@@ -60,37 +64,49 @@ module tb_encoder;
   // Reorder a group of adjacent events, first..first+width-1, and stop after
   // taken of them. The answer is the number of events that have occurred.
   task automatic reordered(input int width);
-    int digits[6];
     int order[6];
-    int code;
-    int total;
+    int pool[6];
+    int orders;
+    int rest;
+    int pick;
+    int width_worst;
+    int width_cases;
+    int width_garbled;
     logic [63:0] skipped;
-    logic distinct;
-    total = 1;
-    for (int i = 0; i < width; i++)
-      total *= width;
+    width_worst = 0;
+    width_cases = 0;
+    width_garbled = 0;
+    orders = 1;
+    for (int i = 2; i <= width; i++)
+      orders *= i;
     for (int first = 0; first < 30; first++)
-      for (code = 0; code < total; code++) begin
-        int rest;
-        rest = code;
-        distinct = 1'b1;
-        for (int i = 0; i < width; i++) begin
-          order[i] = rest % width;
-          rest /= width;
-        end
+      for (int code = 0; code < orders; code++) begin
+        // code in the factorial number system picks each event from those left
         for (int i = 0; i < width; i++)
-          for (int j = 0; j < i; j++)
-            if (order[i] == order[j])
-              distinct = 1'b0;
-        if (distinct)
-          for (int taken = 0; taken <= width; taken++) begin
-            skipped = 64'd0;
-            for (int i = taken; i < width; i++)
-              skipped[first + order[i]] = 1'b1;
-            expect_phase($sformatf("reorder w%0d at %0d", width, first),
-                         word_after(first + width - 1, skipped), (first + taken - 1 + 30) % 30, 2);
-          end
+          pool[i] = i;
+        rest = code;
+        for (int i = 0; i < width; i++) begin
+          pick = rest % (width - i);
+          rest /= width - i;
+          order[i] = pool[pick];
+          for (int j = pick; j < width - i - 1; j++)
+            pool[j] = pool[j + 1];
+        end
+        for (int taken = 0; taken <= width; taken++) begin
+          skipped = 64'd0;
+          for (int i = taken; i < width; i++)
+            skipped[first + order[i]] = 1'b1;
+          expect_phase($sformatf("reorder w%0d at %0d order %0d taken %0d", width, first, code, taken),
+                       word_after(first + width - 1, skipped), (first + taken - 1 + 30) % 30, 2);
+          width_cases++;
+          if (error < 0)
+            width_garbled++;
+          else if (error > width_worst)
+            width_worst = error;
+        end
       end
+    $display("reorder width %0d: worst %0d LSB, garbled %0.2f%% of %0d codes", width, width_worst,
+             100.0 * width_garbled / width_cases, width_cases);
   endtask
 
   initial begin
@@ -117,11 +133,9 @@ module tb_encoder;
     expect_phase("T13 and T14 late, T0 fell", word_after(15, (64'h1 << 13) | (64'h1 << 14)), 13, 2);
     expect_phase("T0 and T1 late, T2 fell", word_after(17, (64'h1 << 15) | (64'h1 << 16)), 15, 2);
 
-    // every order of up to five adjacent transitions
-    reordered(2);
-    reordered(3);
-    reordered(4);
-    reordered(5);
+    // every order of up to six adjacent transitions
+    for (int width = 2; width <= 6; width++)
+      reordered(width);
 
     // two fronts far apart, and stray bits far from the front
     expect_garbled("fronts at 3 and 10", 15'b111110000001111 ^ 15'h2aaa);

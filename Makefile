@@ -6,7 +6,7 @@ PYTHON ?= python3
 # so six jobs keep the run inside 24 GB
 JOBS ?= 6
 
-.PHONY: all sim test unit deps crossings clean
+.PHONY: all sim test unit deps crossings mismatch-sndr clean
 
 all: rtl
 
@@ -31,3 +31,8 @@ crossings: rtl layout
 
 clean:
 	rm -rf build spec
+
+# the model on the knots of the 8 mismatch samples at typical, outside CI
+mismatch-sndr: rtl layout
+	$(SIGNOFF) sim -j 3 tools/mismatch_sndr.toml model --corner tt_1v80_27c --samples 8 --out build/mismatch-sndr
+	cat build/mismatch-sndr/spec/table.md

@@ -48,3 +48,50 @@ def test_garbled_tables_fail():
         results.read_rows("| Row | Limit | Unit | Status |\n|---|---|---|---|\n| a | at least 1 | MHz | met |\n")
     with pytest.raises(results.TableError, match="unparsed limit"):
         results.margin("above 5", "6")
+
+
+ROWS = {
+    "span": {"name": "span", "figure": "span.span_p_mhz", "min": 200, "unit": "MHz", "about": "Span"},
+    "sndr": {"name": "sndr", "figure": "model.sndr_db", "min": 46, "unit": "dB", "about": "SNDR"},
+    "current": {"name": "current", "figure": "dc.idd_ma", "max": 1.5, "unit": "mA", "about": "Current"},
+}
+
+
+def cells(text, about):
+    lines = text.splitlines()
+    start = lines.index(f"   * - {about}")
+    return [line.split("- ", 1)[1] for line in lines[start + 1:start + 6]]
+
+
+def test_corner_table_takes_the_worst_in_both_orders():
+    text = ("row,where,value,unit,netlist\n"
+            "span,tt_1v80_27c,312.2,MHz,schematic\n"
+            "span,ss_1v62_m40c,211.3,MHz,schematic\n"
+            "sndr,tt_1v80_27c seed 1,52.0,dB,schematic\n"
+            "sndr,tt_1v80_27c seed 2,50.5,dB,schematic\n"
+            "current,tt_1v80_27c seed 1,1.1,mA,schematic\n"
+            "current,tt_1v80_27c seed 2,1.3,mA,schematic\n"
+            "current,ff_1v98_85c,1.3,mA,schematic\n"
+            "current,ff_1v98_85c,1.2,mA,schematic\n")
+    table = results.corner_table(ROWS, text)
+    assert cells(table, "Span") == ["at least 200 MHz", "extracted ring", "211.3", "312.2", ""]
+    assert cells(table, "SNDR") == ["at least 46 dB", "model", "", "50.5", ""]
+    assert cells(table, "Current") == ["at most 1.5 mA", "extracted ring", "", "1.3", "1.3"]
+
+
+def test_corner_table_fails_on_garbled_values():
+    with pytest.raises(results.TableError, match="no column value"):
+        results.corner_table(ROWS, "row,where\nspan,tt_1v80_27c\n")
+    with pytest.raises(results.TableError, match="not a number"):
+        results.corner_table(ROWS, "row,where,value\nspan,tt_1v80_27c,fast\n")
+    with pytest.raises(results.TableError, match="not in the configuration"):
+        results.corner_table(ROWS, "row,where,value\nnoise,tt_1v80_27c,1\n")
+    with pytest.raises(results.TableError, match="unknown place"):
+        results.corner_table(ROWS, "row,where,value\nspan,nokit_corner,1\n")
+
+
+def test_rows_of_the_configuration_follow_its_include():
+    root = os.path.dirname(os.path.dirname(__file__))
+    rows = results.read_rows_of(os.path.join(root, "signoff", "catro.toml"))
+    assert rows["sndr"]["figure"] == "model.sndr_db"
+    assert "count_window" in rows

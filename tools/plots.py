@@ -1,14 +1,18 @@
-"""Datasheet plots from a signoff run folder: tuning knots of dc and codes of sine.
+"""Datasheet plots from a signoff run folder.
 
-Usage: python3 tools/plots.py RUN_FOLDER OUT_FOLDER, where RUN_FOLDER holds
-spec/dc/tt_1v80_27c/command.log and spec/sine/tt_1v80_27c/converter.txt.
+Usage: python3 tools/plots.py RUN_FOLDER OUT_FOLDER, where RUN_FOLDER is a
+signoff run's folder (build/signoff/catro) holding spec/dc, spec/model,
+spec/sine and spec/testmode. The SNDR sweep runs the model again on the
+typical corner's knots and noise estimates from that run.
 """
 
 import os
 import re
 import sys
+import tempfile
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
@@ -16,29 +20,115 @@ import matplotlib.pyplot as plt
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from catro.converter import core_names, ring_samples  # noqa: E402
+from catro.icarus import build, simulate_model  # noqa: E402
+from catro.spectrum import SAMPLE_RATE, analyse, coherent_frequency, read_codes  # noqa: E402
 from catro.waves import read_table  # noqa: E402
 
+CORNERS = ("ss_1v62_m40c", "tt_1v80_27c", "ff_1v98_85c")
 KNOT = re.compile(r"^knot ([+-][0-9.]+) V: ring P ([0-9.]+) MHz, ring N ([0-9.]+) MHz", re.M)
+FULL_SCALE = 0.4
+SAMPLES = 8192
 
 
-def tuning(run, out, corners=("ss_1v62_m40c", "tt_1v80_27c", "ff_1v98_85c")):
+def log(run, bench, corner, name="command.log"):
+    path = os.path.join(run, "spec", bench, corner, name)
+    if not os.path.exists(path):
+        raise SystemExit(f"{path}: no {bench} run at {corner}")
+    with open(path) as handle:
+        return handle.read()
+
+
+def printed(text, name):
+    match = re.search(rf"^{name} = (\S+)$", text, re.M)
+    if not match:
+        raise SystemExit(f"no {name} in the log")
+    return float(match.group(1))
+
+
+def tuning(run, out):
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-    for corner in corners:
-        path = os.path.join(run, "spec", "dc", corner, "command.log")
-        if not os.path.exists(path):
-            raise SystemExit(f"{path}: no dc run at {corner}")
-        knots = [tuple(map(float, match)) for match in KNOT.findall(open(path).read())]
+    for corner in CORNERS:
+        knots = [tuple(map(float, match)) for match in KNOT.findall(log(run, "dc", corner))]
         if not knots:
-            raise SystemExit(f"{path}: no tuning knots")
+            raise SystemExit(f"no tuning knots in the dc run at {corner}")
         levels = [1e3 * knot[0] for knot in knots]
         axes.plot(levels, [knot[1] for knot in knots], "o-", label=f"ring P, {corner}")
         axes.plot(levels, [knot[2] for knot in knots], "s--", label=f"ring N, {corner}")
     axes.set_xlabel("differential input (mV)")
     axes.set_ylabel("ring frequency (MHz)")
+    axes.set_title("tuning knots, extracted rings", fontsize=8)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=6)
     figure.tight_layout()
     figure.savefig(os.path.join(out, "tuning.png"))
+
+
+def spectra(run, out):
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for corner in CORNERS:
+        codes = read_codes(os.path.join(run, "spec", "model", corner, "codes.txt"))
+        window = np.hanning(len(codes))
+        power = np.abs(np.fft.rfft(codes * window)) ** 2
+        # a full-scale sine of 30 * 2 * span / Fs LSB peak is not known here,
+        # so the plot is referred to the carrier
+        power /= power.max()
+        frequency = np.arange(len(power)) * SAMPLE_RATE / len(codes) / 1e6
+        sndr = printed(log(run, "model", corner), "sndr_db")
+        axes.semilogx(frequency[1:], 10 * np.log10(power[1:] + 1e-30), linewidth=0.6,
+                      label=f"{corner}, SNDR {sndr:.1f} dB")
+    axes.axvline(5, color="k", linewidth=0.6, linestyle=":")
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("power (dBc)")
+    axes.set_ylim(-140, 5)
+    axes.set_title("output spectrum, 1 MHz at -6 dBFS, 8192 samples, Hann (model)", fontsize=8)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=6)
+    figure.tight_layout()
+    figure.savefig(os.path.join(out, "spectrum.png"))
+
+
+def sndr_sweep(run, out, levels_dbfs=(-60, -50, -40, -30, -20, -12, -6, -3, -1)):
+    corner = "tt_1v80_27c"
+    text = log(run, "model", corner)
+    knots = os.path.join(run, "spec", "model", corner, "knots.txt")
+    _, frequency = coherent_frequency(1e6, SAMPLES)
+    results = []
+    with tempfile.TemporaryDirectory() as folder:
+        image = build(folder)
+        for level in levels_dbfs:
+            codes = simulate_model(image, knots, os.path.join(folder, "codes.txt"), samples=SAMPLES, settle=64,
+                                   amplitude=f"{FULL_SCALE * 10 ** (level / 20):.6f}", frequency=f"{frequency:.6f}",
+                                   input_noise_uv=printed(text, "input_noise_uv"),
+                                   period_jitter_fs=printed(text, "period_jitter_fs"), seed=1)
+            results.append(analyse(codes, frequency)["sndr_db"])
+            print(f"{level} dBFS: SNDR {results[-1]:.2f} dB")
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    axes.plot(levels_dbfs, results, "o-")
+    axes.set_xlabel("input level (dBFS, 400 mV differential peak)")
+    axes.set_ylabel("SNDR over 5 MHz (dB)")
+    axes.set_title("1 MHz input, tt_1v80_27c knots and noise estimates (model)", fontsize=8)
+    axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(os.path.join(out, "sndr_level.png"))
+
+
+def test_words(run, out):
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for corner, marker in zip(CORNERS, "o^s"):
+        text = log(run, "testmode", corner, "run.log")
+        for ring in ("p", "n"):
+            edges, word = printed(text, f"edges_{ring}"), printed(text, f"word_{ring}")
+            axes.plot(edges, word - edges, marker, label=f"ring {ring.upper()}, {corner}")
+    axes.axhline(1, color="k", linewidth=0.6, linestyle=":")
+    axes.axhline(-1, color="k", linewidth=0.6, linestyle=":")
+    axes.set_ylim(-2, 2)
+    axes.set_xlabel("edges counted in the window (transistors)")
+    axes.set_ylabel("test-mode word - edges")
+    axes.set_title("128-clock window", fontsize=8)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=6)
+    figure.tight_layout()
+    figure.savefig(os.path.join(out, "test_words.png"))
 
 
 def codes(run, out):
@@ -64,4 +154,7 @@ if __name__ == "__main__":
         raise SystemExit(__doc__)
     os.makedirs(sys.argv[2], exist_ok=True)
     tuning(sys.argv[1], sys.argv[2])
+    spectra(sys.argv[1], sys.argv[2])
+    test_words(sys.argv[1], sys.argv[2])
     codes(sys.argv[1], sys.argv[2])
+    sndr_sweep(sys.argv[1], sys.argv[2])

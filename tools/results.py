@@ -1,10 +1,18 @@
-"""The table of results for the README and datasheet: signoff's spec/table.md with each row's margin.
+"""Tables of results for the README and datasheet, from a signoff run.
 
 Usage: python3 tools/results.py build/signoff/catro/spec/table.md
+       python3 tools/results.py --corners signoff/catro.toml build/signoff/catro/spec/values.csv
+
+The first prints signoff's table with each row's margin, the second an RST
+table of every row's worst figure at each corner with where it comes from.
 """
 
+import csv
+import io
+import os
 import re
 import sys
+import tomllib
 
 BOUND = re.compile(r"(at least|at most) (-?[0-9.]+(?:e[-+]?[0-9]+)?)")
 
@@ -64,13 +72,83 @@ def table(rows):
     return "\n".join(out)
 
 
+CORNERS = ("ss_1v62_m40c", "tt_1v80_27c", "ff_1v98_85c")
+
+# what each bench simulates
+SOURCES = {
+    "model": "model",
+    "logic": "logic in Icarus",
+    "flow": "stock flow",
+}
+TRANSISTORS = "extracted ring"
+
+
+def read_rows_of(config):
+    """Every [[spec]] row of a configuration and the files it includes, by name."""
+    root = os.path.dirname(os.path.dirname(os.path.abspath(config)))
+    rows = {}
+    pending = [config]
+    while pending:
+        path = pending.pop()
+        with open(path if os.path.isabs(path) else os.path.join(root, path), "rb") as handle:
+            data = tomllib.load(handle)
+        if "include" in data:
+            pending.append(data["include"])
+        for row in data.get("spec", []):
+            rows[row["name"]] = row
+    return rows
+
+
+def worst(values, row):
+    return min(values) if "min" in row else max(values)
+
+
+def corner_table(rows, text):
+    """RST list-table of each row's worst value at each corner, with its source."""
+    reader = csv.DictReader(io.StringIO(text))
+    for name in ("row", "where", "value"):
+        if name not in (reader.fieldnames or []):
+            raise TableError(f"the values have no column {name}")
+    found = {}
+    for record in reader:
+        if record["row"] not in rows:
+            raise TableError(f"row {record['row']} is not in the configuration")
+        corner = next((corner for corner in CORNERS if record["where"].startswith(corner)), None)
+        if corner is None:
+            raise TableError(f"row {record['row']}: unknown place {record['where']}")
+        try:
+            value = float(record["value"])
+        except ValueError:
+            raise TableError(f"row {record['row']}: value '{record['value']}' is not a number")
+        found.setdefault(record["row"], {}).setdefault(corner, []).append(value)
+    out = [".. list-table::", "   :header-rows: 1", "",
+           "   * - Row", "     - Limit", "     - Source"] + [f"     - {corner}" for corner in CORNERS]
+    for name, row in rows.items():
+        limit = ", ".join(f"{'at least' if key == 'min' else 'at most'} {row[key]:g}"
+                          for key in ("min", "max") if key in row)
+        unit = row.get("unit", "")
+        bench = row["figure"].split(".")[0]
+        cells = []
+        for corner in CORNERS:
+            values = found.get(name, {}).get(corner)
+            cells.append(f"{worst(values, row):g}" if values else "")
+        stretch = " (stretch)" if row.get("stretch") else ""
+        out += [f"   * - {row.get('about', name)}{stretch}", f"     - {limit} {unit}".rstrip(),
+                f"     - {SOURCES.get(bench, TRANSISTORS)}"] + [f"     - {cell}" for cell in cells]
+    return "\n".join(out)
+
+
 def main():
-    if len(sys.argv) != 2:
-        raise SystemExit("usage: python3 tools/results.py spec/table.md")
     try:
-        with open(sys.argv[1]) as handle:
-            print(table(read_rows(handle.read())))
-    except (OSError, TableError) as error:
+        if len(sys.argv) == 4 and sys.argv[1] == "--corners":
+            with open(sys.argv[3]) as handle:
+                print(corner_table(read_rows_of(sys.argv[2]), handle.read()))
+        elif len(sys.argv) == 2:
+            with open(sys.argv[1]) as handle:
+                print(table(read_rows(handle.read())))
+        else:
+            raise SystemExit(__doc__)
+    except (OSError, TableError, KeyError, tomllib.TOMLDecodeError) as error:
         raise SystemExit(f"error: {error}")
 
 

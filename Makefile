@@ -12,6 +12,7 @@ all: rtl
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/flow.mk
 
 sim: deps rtl layout
 	$(SIGNOFF) sim $(CONFIG) sine --corner tt_1v80_27c

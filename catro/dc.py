@@ -26,7 +26,7 @@ PARALLEL = 2
 SAMPLES = 32
 
 # clocks before the model's first code, past its reset and latency
-MODEL_SETTLE = 8
+MODEL_SETTLE = 16
 
 
 def inline(path):

@@ -378,3 +378,69 @@ mismatch sample) is the flops' setup time on the fast ring (see above). The
 lowest frequency at ss_1v62_m40c (66.0 MHz against 60 MHz) sits at 10%. The
 spread of the 8 mismatch samples at +0.4 V and tt_1v80_27c was 383.7 to
 393.8 MHz for ring P and 68.2 to 84.5 MHz for ring N.
+
+Model too slow in Icarus
+------------------------
+
+The first real-number model evaluated the Lagrange cubic through four knots
+and the input sine at every step of 1/1024 of a sample period, and drew both
+noise terms at every step. In Icarus that took 77 us a step, so 8,256 samples
+took 10.8 minutes. The cubics are now held in Newton form for each interval
+between knots (three multiplications a ring), the sine is advanced by a
+rotation and anchored again at every sample, and the noise terms are added
+once a sample as the integral of white noise over the sample, through the
+local tuning slope for the transconductor and as a random walk for the
+jitter. The same record takes 62 s, and a ring of 403 MHz still advances by
+only 0.08 LSB a step. With linear knots of 260 MHz span the model gives
+63.6 dB, against 63 dB for ideal first-order shaping at that span.
+
+Transconductor noise deck short of the band
+-------------------------------------------
+
+The first noise deck swept ``dec 20 10k 5meg``, and ngspice stops such a
+sweep at the last point of its grid below the stop frequency, 4.47 MHz. The
+input-referred noise read 174.6, 188.3 and 163.5 uV at tt, ss and ff. The
+model bench sweeps 1 kHz to 20 MHz and integrates its own spectrum over
+exactly 10 kHz to 5 MHz, checked against ngspice's total over the sweep, and
+reads 180.2, 193.8 and 169.1 uV. The degeneration resistor gives 32.3 uV of
+it at tt, referred to the input, so the kit's poly resistor does make
+noise in this run.
+
+Ring jitter estimate
+--------------------
+
+The jitter comes from one stage of the ring built in the bench from the
+cell's own device lines, biased at the zero-input current with its input tied
+to its output, and loaded by the next stage, the tap buffer and the
+extracted wiring of node n0 (6.5 fF). The node capacitance is read from the
+pole of the node's impedance, and the slew is ICTL over that capacitance.
+At tt and ff the impedance has more than one pole (the source nodes of the
+switches), so the capacitance reads 38 fF at tt and 65 fF at ff, against
+12 to 16 fF from the slew of a transient of the extracted ring at the same
+current. The estimate therefore overstates the jitter about 2.5 times at tt
+and 4.5 times at ff. It was kept, because it errs on the safe side and the
+jitter is far below the other terms: 1.7 ps of period jitter at tt gives
+about 0.02 LSB of noise a sample.
+
+Encoder flagged six-transition reorderings
+------------------------------------------
+
+The first encoder placed a window only if every bit that differed from the
+clean code lay from 4 bits below to 3 bits above the front. Every order of up
+to five adjacent transitions was decoded exactly, but 7,200 of the 151,200
+reorderings of six were flagged as garbled, where Design of VCO-based ADCs
+(Paper H) decodes every such reordering within 2 LSB. The window now accepts
+any mismatch pattern that lies within six adjacent bits, and every order of
+up to six transitions decodes exactly. The encoder accepts 960 of the 32,768
+words, all of them reorderings of up to six, and it is smaller (212 cells
+against 274 after mapping to sky130_fd_sc_hd).
+
+Logic too slow at the slow corner
+---------------------------------
+
+The first run of the stock flow routed the logic with no violation and met
+hold at both corners and setup at the fast one, but setup at ss_n40C_1v60
+missed by 9.5 ns. The encoder and phase join took about 15.8 ns in one stage
+there, and every other stage of the datapath (first difference modulo 240,
+DOUT) missed by 4.5 to 7 ns, because a flop's clock-to-output is about
+0.85 ns and a maj3_1 about 1 ns at that corner.

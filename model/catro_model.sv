@@ -50,7 +50,6 @@ module catro_model_rings #(
   real    phase_p = 0.0;
   real    phase_n = 0.5;
   real    last_time = 0.0;
-  real    input_now = 0.0;
   longint events_p = 0;
   longint events_n = 0;
   longint en_cycle_p = 0;
@@ -227,7 +226,6 @@ module catro_model_rings #(
       phase_n += f_n * period_jitter_fs * 1.0e-15 * $sqrt(f_n * (now - last_time) * 1.0e-9)
                  * $dist_normal(seed_n, 0, 1000000) * 1.0e-6;
     end
-    input_now = v;
     last_time = now;
   endtask
 

@@ -89,9 +89,11 @@ failed stands in signoff/pending, the list of figures not met yet and parts not
 built yet, which CI prints.
 
 Other targets: `make layout` writes build/gds/catro_ring.gds, `make
-layout-image` renders doc/ring_layout.png from it, and `make crossings` runs
+layout-image` renders doc/ring_layout.png from it, `make crossings` runs
 each block's shortest bench at the crossings of the supply and temperature
-ranges and writes doc/crossings.rst.
+ranges and writes doc/crossings.rst, `make flow` takes the logic through the
+stock OpenROAD flow, and `make mismatch-sndr` runs the model bench on the 8
+fixed-seed mismatch samples at tt_1v80_27c (about 15 minutes on 3 cores).
 
 ## Benches
 
@@ -107,12 +109,14 @@ nodes.
 | span | gm, rings, samplers | span, lowest, highest and zero-input frequency of each ring, least starving current | 20 ps |
 | startup | gm, rings, tap loads | time from the end of a supply ramp until both rings run steadily | 20 ps |
 | bubbles | gm, rings, samplers, logic | encoded phase against the taps' own crossings and both rings' frequencies, 8 mismatch samples at +0.4 V | 20 ps |
-| dc | tuning knots, then the whole converter at five levels | harmonics of fP - fN at 200 mV peak from the knots, each ring's code against its own crossings over 32 samples, garbled samples, supply current | 10 ps knots, 20 ps levels |
+| dc | tuning knots, then the whole converter at five levels, then the model on those knots at the same levels | harmonics of fP - fN at 200 mV peak from the knots, each ring's code against its own crossings over 32 samples, garbled samples, supply current, mean code of model against transistors | 10 ps knots, 20 ps levels |
 | sine | whole converter, 5 MHz at -1 dBFS | each ring's code against its own crossings | 20 ps |
 | testmode | gm, rings, counters, logic at -0.4 V | test word against the counter clock edges in its window | 40 ps |
 | counter | counter, sampler, stand-in taps | stale windows of the sampled count and flag | 20 ps |
-| gm_dc, gm_noise | gm into the rings' bias diodes | currents at the nine knots, headroom, input-referred noise over 10 kHz to 5 MHz | |
-| logic | logic in Icarus | failures of the encoder, phase-join, test-mode and converter testbenches, unknown outputs after reset | |
+| model | tuning knots of gm and rings, .noise of the gm and of one ring stage, then the real-number model in Icarus | knots, noise estimates, SNDR over 5 MHz and harmonics for 1 MHz at -6 dBFS over 8192 samples | 10 ps knots |
+| gm_dc | gm into the rings' bias diodes | currents at the nine knots, headroom | |
+| logic | logic in Icarus | failures of the encoder, phase-join, test-mode, converter and model testbenches, unknown outputs after reset | |
+| flow | logic through the stock OpenROAD flow on sky130hd | routing violations, setup and hold slack at the slow and fast corner with a 5% derate, area, cells, utilisation | |
 | ring: startup | drawn ring alone | start-up from a supply ramp at the least current that the gm delivers at that corner | 20 ps |
 | ring: curve | drawn ring alone | frequency against a bench starving current, 4 to 110 uA | 20 ps |
 
@@ -126,9 +130,11 @@ the `.tran` line of the bench.
 | cells | one SPICE subcircuit for each block, and catro_core.spice, which wires them |
 | layout | the ring's layout script (klayout.db) and its renderer |
 | rtl | the logic in SystemVerilog, and its d_cosim wrapper |
+| model | the real-number model of the rings, samplers and counters, and its Icarus bench |
+| flow | the stock OpenROAD flow script for the logic, its constraints and its report reader |
 | benches | ngspice decks of the benches |
 | catro | measurement scripts of the benches |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | tests | unit tests of the scripts, the logic testbenches, planted faults, test inputs |
-| tools | datasheet plots, the results table with margins, the crossings run |
+| tools | datasheet plots, the results tables, the crossings run, the mismatch SNDR configuration |
 | doc | design review, design notes, datasheet |

@@ -24,8 +24,9 @@ deps:
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
+# every configuration runs, even after one fails; the target fails if any did
 test: unit rtl layout
-	set -e; for config in $(CONFIGS); do $(SIGNOFF) run -j $(JOBS) $$config; done
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run -j $(JOBS) $$config || status=1; done; exit $$status
 
 crossings: rtl layout
 	$(PYTHON) tools/crossings.py

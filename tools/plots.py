@@ -3,11 +3,13 @@
 Usage: python3 tools/plots.py RUN_FOLDER OUT_FOLDER, where RUN_FOLDER is a
 signoff run's folder (build/signoff/catro) holding spec/dc, spec/model,
 spec/sine and spec/testmode. The SNDR sweep runs the model again on the
-typical corner's knots and noise estimates from that run.
+typical corner's knots and noise estimates from that run, and the layout is
+rendered from build/gds/catro_ring.gds, the ring that the run extracted.
 """
 
 import os
 import re
+import subprocess
 import sys
 import tempfile
 
@@ -149,6 +151,17 @@ def codes(run, out):
     figure.savefig(os.path.join(out, "sine_codes.png"))
 
 
+def layout(out):
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    gds = os.path.join(root, "build", "gds", "catro_ring.gds")
+    if not os.path.exists(gds):
+        raise SystemExit(f"{gds}: no ring layout, run make layout")
+    # klayout's module lives in the kit's python, not in this one
+    python = os.environ.get("PYTHON_EXE", "python3")
+    subprocess.run([python, os.path.join(root, "layout", "render.py"), gds, os.path.join(out, "ring_layout.png")],
+                   check=True)
+
+
 if __name__ == "__main__":
     if len(sys.argv) != 3:
         raise SystemExit(__doc__)
@@ -157,4 +170,5 @@ if __name__ == "__main__":
     spectra(sys.argv[1], sys.argv[2])
     test_words(sys.argv[1], sys.argv[2])
     codes(sys.argv[1], sys.argv[2])
+    layout(sys.argv[2])
     sndr_sweep(sys.argv[1], sys.argv[2])

@@ -3,9 +3,9 @@ CATRO datasheet
 
 CATRO converts a differential baseband input into an 8-bit code at 160 MS/s.
 Each input side sets the starving current of one 15-stage ring oscillator
-through a degenerated transconductor, so the rings run faster and slower in
-opposite directions. The phase that each ring advances in one sample period,
-in units of 1/30 of its period, is that ring's code, and DOUT is the
+through a degenerated transconductor, so the two rings run faster and slower
+in opposite directions. The phase that each ring advances in one sample
+period, in units of 1/30 of its period, is that ring's code, and DOUT is the
 difference of the two. The rings integrate their input, so the quantization
 error of each code is first-differenced and shaped to first order
 (Design of VCO-based ADCs, section 2.2). There is no trim and no linearity
@@ -48,7 +48,7 @@ Ports
      - test mode, window of 1024 clocks when WIN_LONG is high and 128 when low
    * - DOUT[7:0]
      - out
-     - two's complement code, valid three CLK edges after its sample
+     - two's complement code, valid @LATENCY@ CLK edges after its sample
    * - ERR
      - out
      - a garbled ring code was seen since reset
@@ -61,10 +61,43 @@ Operating conditions
 
 The converter is characterised at three corners of process, supply and
 temperature: tt_1v80_27c, ss_1v62_m40c (with high resistor and capacitor
-corners) and ff_1v98_85c (with low ones). A full-scale input of +0.4 V gives a
-code of about +30 S / Fs, where S is the ring's span and Fs the sample rate.
-Each block's shortest bench was also run at the crossings of the supply and
-temperature ranges (doc/crossings.rst).
+corners) and ff_1v98_85c (with low ones). Each block's shortest bench was also
+run at the crossings of the supply and temperature ranges
+(doc/crossings.rst).
+
+Output code
+-----------
+
+With fP and fN the two ring frequencies and Fs the sample rate, the mean of
+DOUT is 30 (fP - fN) / Fs. A full-scale input of +0.4 V therefore gives about
++30 S / Fs, where S is one ring's span between the full-scale inputs (about
++59 at tt_1v80_27c). The quantization error of each ring's code is first-order
+shaped, so the in-band error falls with the oversampling ratio of 16 over a
+5 MHz channel.
+
+A garbled sample (a tap word that is not a reordering of up to six adjacent
+transitions) sets ERR, which stays set until reset. The ring's last advance is
+repeated for that sample and its phase is carried forward, so the next code is
+normal.
+
+Timing and reset
+----------------
+
+DOUT, the advances and ERR are valid @LATENCY@ CLK edges after the edge that
+takes their sample. RST_B resets the logic at once and is released inside on
+the second CLK edge after it rises. The first sample after release only loads
+the previous phase, so DOUT first changes @FIRST@ CLK edges after the
+internal release.
+
+Test mode
+---------
+
+With TEST high, the counters are stopped, cleared and enabled for exactly 128
+or 1024 clocks, and each ring's count of tap-0 cycles in that window is read
+and shifted out on SCAN_OUT, ring P first, MSB first, framed by SCAN_VALID.
+Both ends of the window pass the same synchronizer, so the word is within one
+count of the cycles in the window at any ring frequency. DOUT is not valid in
+test mode.
 
 Transconductor and ring
 -----------------------
@@ -78,7 +111,7 @@ Each ring's starving devices mirror its own NMOS diode on ICTL, and its PMOS
 bias node is pulled down at 1.5 times ICTL, so that the ring starts from the
 supply ramp at the least current that the transconductor delivers.
 
-.. list-table:: Starving current of each ring over the full-scale range (gm_dc bench)
+.. list-table:: Starving current of each ring over the full-scale range (gm_dc bench, schematic)
    :header-rows: 1
 
    * - Corner
@@ -98,6 +131,75 @@ supply ramp at the least current that the transconductor delivers.
      - 85.5 uA
      - 140.8 uA
 
+The tuning curves below are the nine knots of each ring, measured on the
+extracted ring with the transconductor on its schematic by one staircase run
+of the dc bench at each corner.
+
+.. image:: tuning.png
+
+Performance
+-----------
+
+@RUN@
+
+Every row of the specification is listed at each corner with its worst
+figure there. The source column tells what was simulated. "extracted ring"
+means the drawn ring's extracted netlist (capacitance only) with the
+transconductor, samplers and counters on their schematics, "model" the
+real-number model on the knots and noise estimates that the same bench
+measured on that netlist at that corner, "logic in Icarus" the RTL, and
+"stock flow" the routed logic. A row of the drawn ring alone is marked
+"ring alone". The mismatch rows hold every one of 8 fixed-seed samples at
+tt_1v80_27c.
+
+@TABLE@
+
+Rows that are not met stand in the project's pending list with their figures
+and reasons, and are listed under Limitations below.
+
+Signal to noise and distortion
+------------------------------
+
+SNDR is measured on the real-number model (model/catro_model.sv) in Icarus,
+for a coherent 0.996 MHz input at -6 dBFS over 8192 samples, with a Hann
+window and the band from DC to 5 MHz. The model integrates each ring's phase
+from a cubic through its corner's nine knots, samples the ideal tap code on
+CLK and passes it through the logic's own encoder and phase join. Two noise
+sources are added. Both are estimates from .noise at one operating point,
+because ngspice has no periodic noise analysis, and the one-stage jitter
+estimate overstates the jitter of the running ring (see the design notes).
+
+@NOISE@
+
+.. image:: sndr_level.png
+
+.. image:: spectrum.png
+
+@MISMATCH@
+
+Test-mode words
+---------------
+
+The plot shows, at each corner, the test-mode word of each ring over a
+128-clock window against the tap-0 edges counted in the same transient of
+the testmode bench.
+
+.. image:: test_words.png
+
+Under a 5 MHz sine at -1 dBFS at tt_1v80_27c, each ring's code follows its own
+tap-crossing reference (sine bench, whole converter on transistors).
+
+.. image:: sine_codes.png
+
+Logic
+-----
+
+The logic is synthesised and routed by the kit's stock OpenROAD flow on
+sky130_fd_sc_hd, with the ss_n40C_1v60 and ff_n40C_1v95 libraries, and timed
+on the routed netlist at ss and ff at -40 C and 100 C with a 5% derate.
+
+@FLOW@
+
 Layout
 ------
 
@@ -107,109 +209,17 @@ from left to right), so that every stage output drives the same length of
 met2 track, and the starving devices of all stages sit in one row with their
 bias diodes. From the bottom, the rows hold the starving pfets, the pfet
 switches, the ring tracks, the nfet switches, the starving nfets, the tap
-buffers and the second drivers. Extraction gives 6.1 to 6.5 fF of wiring on each ring node and
-2.35 fF on each tap. The cell passes the kit's KLayout DRC deck and Magic's
-full rules, and LVS matches its schematic.
+buffers and the second drivers. Extraction gives 6.1 to 6.5 fF of wiring on
+each ring node and 2.35 fF on each tap. The cell passes the kit's KLayout DRC
+deck and Magic's full rules, and LVS matches its schematic. The
+transconductor, samplers, counters and logic are not drawn.
 
 .. image:: ring_layout.png
 
-Test mode
----------
+Limitations
+-----------
 
-With TEST high, the counters are stopped, cleared and enabled for exactly 128
-or 1024 clocks, and each ring's count of tap-0 cycles in that window is read
-and shifted out. Both ends of the window pass the same synchronizer, so the
-word is within one count of the cycles in the window at any ring frequency.
-DOUT is not valid in test mode.
+@LIMITS@
 
-Figures
--------
-
-The figures below come from the signoff run of 2026-12-22 on commit 466b603 (bash .ci/run in a clean clone with an empty HOME, 3701 s of wall time). Every converter figure is on the
-extracted ring with the transconductor, samplers and counters on their
-schematics. The frequencies are from the span bench, the harmonics from the dc
-bench's tuning knots, the noise from a .noise run (an estimate, because the
-circuit is clocked), and the supply current is the average over each dc level
-(transconductor, rings, buffers, samplers and counters).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - ss_1v62_m40c
-     - tt_1v80_27c
-     - ff_1v98_85c
-   * - Span between full-scale inputs, each ring (MHz)
-     - 211.3
-     - 312.2
-     - 372.2
-   * - Lowest frequency (MHz)
-     - 66.0
-     - 74.6
-     - 67.7
-   * - Frequency at zero input (MHz)
-     - 201.3
-     - 273.0
-     - 268.4
-   * - Highest frequency (MHz)
-     - 277.3
-     - 386.8
-     - 439.9
-   * - Least starving current (uA)
-     - 16.0
-     - 19.7
-     - 28.5
-   * - Third / fifth harmonic of fP - fN at -6 dBFS (dBc)
-     - -57.1 / -86.0
-     - -54.4 / -72.8
-     - -40.8 / -114.6
-   * - Start-up of both rings after the supply ramp (ns)
-     - 54.2
-     - 49.4
-     - 49.5
-   * - Start-up of the drawn ring alone at its least current (ns)
-     - 78.0
-     - 66.9
-     - 53.1
-   * - Worst code error at five DC levels, 32 samples each (LSB)
-     - 2
-     - 2
-     - 2
-   * - Garbled samples at five DC levels
-     - 0
-     - 0
-     - 0
-   * - Test word against counted edges (counts)
-     - 0
-     - 0
-     - 0
-   * - Stale window of the sampled count (LSB)
-     - 1.06 to 2.50
-     - 1.02 to 1.68
-     - 0.75 to 1.54
-   * - Delay of the sampled flag (LSB)
-     - 0.17 to 0.72
-     - 0.29 to 0.62
-     - 0.28 to 0.58
-   * - Supply current at tt over the DC levels (mA)
-     -
-     - 1.27 at most
-     -
-
-
-In the 8 fixed-seed mismatch samples at +0.4 V and tt_1v80_27c, the encoded
-phase was within 2 LSB of the taps' own crossings in every sample, ring P ran
-between 383.7 and 393.8 MHz and ring N between 68.2 and 84.5 MHz. Under a
-5 MHz sine at -1 dBFS at tt_1v80_27c, each ring's code was within 2 LSB of its
-own crossings in all 33 samples, with no garbled sample.
-
-SNDR is not measured yet, because the real-number model is not built. The
-third harmonic of the differential tuning meets its -52 dBc row at tt and ss
-but not at ff (see the design notes).
-
-The tuning plot was written by tools/plots.py from the dc runs of that run,
-and the layout picture by ``make layout-image``.
-
-.. image:: tuning.png
-
-.. image:: sine_codes.png
+The plots were written by tools/plots.py from the run named above, and the
+tables by tools/results.py from its spec/values.csv.

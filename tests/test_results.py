@@ -95,3 +95,30 @@ def test_rows_of_the_configuration_follow_its_include():
     rows = results.read_rows_of(os.path.join(root, "signoff", "catro.toml"))
     assert rows["sndr"]["figure"] == "model.sndr_db"
     assert "count_window" in rows
+
+
+def test_corner_table_names_the_given_source():
+    table = results.corner_table(ROWS, "row,where,value\nspan,ss_1v62_m40c,211.3\n", "ring alone")
+    assert cells(table, "Span")[:3] == ["at least 200 MHz", "ring alone", "211.3"]
+
+
+def test_one_run_rows_stand_in_their_own_column():
+    rows = dict(ROWS, setup={"name": "setup", "figure": "flow.setup_slow_ns", "min": 0, "unit": "ns",
+                             "about": "Setup"})
+    table = results.corner_table(rows, "row,where,value\nsetup,tt_1v80_27c,0.04\nspan,tt_1v80_27c,300\n")
+    lines = table.splitlines()
+    start = lines.index("   * - Setup")
+    assert [line.split("- ", 1)[1] for line in lines[start + 1:start + 7]] == [
+        "at least 0 ns", "stock flow", "", "", "", "0.04"]
+    assert cells(table, "Span")[3] == "300"
+
+
+def test_table_with_sources():
+    rows = results.read_rows(TABLE)
+    text = results.table(rows, ROWS | {"third": {"figure": "dc.hd3_dbc", "about": "Third harmonic"}})
+    lines = text.splitlines()
+    assert lines[0].startswith("| Row | Limit | Worst | Unit | Where | Source |")
+    assert "| SNDR | at least 46 |  | dB |  | model |" in text
+    assert "| Span | at least 200 | 225.4 | MHz | ss_1v62_m40c | extracted ring | +25.4 MHz (+13%) |" in text
+    with pytest.raises(results.TableError, match="not in the configuration"):
+        results.table(rows, ROWS)

@@ -1,10 +1,12 @@
 """Tables of results for the README and datasheet, from a signoff run.
 
-Usage: python3 tools/results.py build/signoff/catro/spec/table.md
-       python3 tools/results.py --corners signoff/catro.toml build/signoff/catro/spec/values.csv
+Usage: python3 tools/results.py build/signoff/catro/spec/table.md [signoff/catro.toml [SOURCE]]
+       python3 tools/results.py --corners signoff/catro.toml build/signoff/catro/spec/values.csv [SOURCE]
 
-The first prints signoff's table with each row's margin, the second an RST
-table of every row's worst figure at each corner with where it comes from.
+The first prints signoff's table with each row's margin, and with the
+configuration also its source, the second an RST
+table of every row's worst figure at each corner with where it comes from,
+which SOURCE names for every row when it is given.
 """
 
 import csv
@@ -64,11 +66,25 @@ def format_margin(result, unit):
     return f"{text} ({100 * share:+.0f}%)" if share is not None else text
 
 
-def table(rows):
-    out = ["| Row | Limit | Worst | Unit | Where | Margin | Status |", "|---|---|---|---|---|---|---|"]
+def table(rows, config_rows=None, source=None):
+    """Markdown table with each row's margin, and its source when the configuration's rows are given."""
+    if config_rows is None:
+        out = ["| Row | Limit | Worst | Unit | Where | Margin | Status |", "|---|---|---|---|---|---|---|"]
+    else:
+        out = ["| Row | Limit | Worst | Unit | Where | Source | Margin | Status |", "|---|---|---|---|---|---|---|---|"]
+        by_about = {row.get("about", name): row for name, row in config_rows.items()}
     for row in rows:
-        out.append(f"| {row['Row']} | {row['Limit']} | {row['Worst']} | {row['Unit']} | {row.get('Where', '')} | "
-                   f"{format_margin(margin(row['Limit'], row['Worst']), row['Unit'])} | {row['Status']} |")
+        where = row.get("Where", "")
+        cells = [row["Row"], row["Limit"], row["Worst"], row["Unit"], where]
+        if config_rows is not None:
+            if row["Row"] not in by_about:
+                raise TableError(f"row '{row['Row']}' is not in the configuration")
+            bench = by_about[row["Row"]]["figure"].split(".")[0]
+            if bench in ONE_RUN and where:
+                cells[-1] = "one run"
+            cells.append(source or SOURCES.get(bench, TRANSISTORS))
+        cells += [format_margin(margin(row["Limit"], row["Worst"]), row["Unit"]), row["Status"]]
+        out.append("| " + " | ".join(cells) + " |")
     return "\n".join(out)
 
 
@@ -79,8 +95,13 @@ SOURCES = {
     "model": "model",
     "logic": "logic in Icarus",
     "flow": "stock flow",
+    "counter": "schematic",
 }
 TRANSISTORS = "extracted ring"
+
+# benches that run once, which signoff files under the typical corner
+ONE_RUN = ("logic", "flow")
+ONE_RUN_COLUMN = "one run"
 
 
 def read_rows_of(config):
@@ -103,7 +124,7 @@ def worst(values, row):
     return min(values) if "min" in row else max(values)
 
 
-def corner_table(rows, text):
+def corner_table(rows, text, source=None):
     """RST list-table of each row's worst value at each corner, with its source."""
     reader = csv.DictReader(io.StringIO(text))
     for name in ("row", "where", "value"):
@@ -114,6 +135,8 @@ def corner_table(rows, text):
         if record["row"] not in rows:
             raise TableError(f"row {record['row']} is not in the configuration")
         corner = next((corner for corner in CORNERS if record["where"].startswith(corner)), None)
+        if corner and rows[record["row"]]["figure"].split(".")[0] in ONE_RUN:
+            corner = ONE_RUN_COLUMN
         if corner is None:
             raise TableError(f"row {record['row']}: unknown place {record['where']}")
         try:
@@ -122,30 +145,31 @@ def corner_table(rows, text):
             raise TableError(f"row {record['row']}: value '{record['value']}' is not a number")
         found.setdefault(record["row"], {}).setdefault(corner, []).append(value)
     out = [".. list-table::", "   :header-rows: 1", "",
-           "   * - Row", "     - Limit", "     - Source"] + [f"     - {corner}" for corner in CORNERS]
+           "   * - Row", "     - Limit", "     - Source"] + [f"     - {corner}" for corner in CORNERS + (ONE_RUN_COLUMN,)]
     for name, row in rows.items():
         limit = ", ".join(f"{'at least' if key == 'min' else 'at most'} {row[key]:g}"
                           for key in ("min", "max") if key in row)
         unit = row.get("unit", "")
         bench = row["figure"].split(".")[0]
         cells = []
-        for corner in CORNERS:
+        for corner in CORNERS + (ONE_RUN_COLUMN,):
             values = found.get(name, {}).get(corner)
             cells.append(f"{worst(values, row):g}" if values else "")
         stretch = " (stretch)" if row.get("stretch") else ""
         out += [f"   * - {row.get('about', name)}{stretch}", f"     - {limit} {unit}".rstrip(),
-                f"     - {SOURCES.get(bench, TRANSISTORS)}"] + [f"     - {cell}" for cell in cells]
+                f"     - {source or SOURCES.get(bench, TRANSISTORS)}"] + [f"     - {cell}" for cell in cells]
     return "\n".join(out)
 
 
 def main():
     try:
-        if len(sys.argv) == 4 and sys.argv[1] == "--corners":
+        if len(sys.argv) in (4, 5) and sys.argv[1] == "--corners":
             with open(sys.argv[3]) as handle:
-                print(corner_table(read_rows_of(sys.argv[2]), handle.read()))
-        elif len(sys.argv) == 2:
+                print(corner_table(read_rows_of(sys.argv[2]), handle.read(), *sys.argv[4:]))
+        elif len(sys.argv) in (2, 3, 4) and not sys.argv[1].startswith("-"):
             with open(sys.argv[1]) as handle:
-                print(table(read_rows(handle.read())))
+                config_rows = read_rows_of(sys.argv[2]) if len(sys.argv) > 2 else None
+                print(table(read_rows(handle.read()), config_rows, *sys.argv[3:]))
         else:
             raise SystemExit(__doc__)
     except (OSError, TableError, KeyError, tomllib.TOMLDecodeError) as error:

@@ -49,18 +49,19 @@ def printed(text, name):
 
 def tuning(run, out):
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-    for corner in CORNERS:
+    for corner, colour in zip(CORNERS, ("C0", "C1", "C2")):
         knots = [tuple(map(float, match)) for match in KNOT.findall(log(run, "dc", corner))]
         if not knots:
             raise SystemExit(f"no tuning knots in the dc run at {corner}")
         levels = [1e3 * knot[0] for knot in knots]
-        axes.plot(levels, [knot[1] for knot in knots], "o-", label=f"ring P, {corner}")
-        axes.plot(levels, [knot[2] for knot in knots], "s--", label=f"ring N, {corner}")
+        axes.plot(levels, [knot[1] for knot in knots], "o-", color=colour, label=f"ring P, {corner}")
+        axes.plot(levels, [knot[2] for knot in knots], "s--", color=colour, label=f"ring N, {corner}")
     axes.set_xlabel("differential input (mV)")
     axes.set_ylabel("ring frequency (MHz)")
     axes.set_title("tuning knots, extracted rings", fontsize=8)
     axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=6)
+    axes.legend(fontsize=6, loc="upper center", ncol=3)
+    axes.set_ylim(0, 560)
     figure.tight_layout()
     figure.savefig(os.path.join(out, "tuning.png"))
 
@@ -117,7 +118,7 @@ def sndr_sweep(run, out, levels_dbfs=(-60, -50, -40, -30, -20, -12, -6, -3, -1))
 def test_words(run, out):
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     for corner, marker in zip(CORNERS, "o^s"):
-        text = log(run, "testmode", corner, "run.log")
+        text = log(run, "testmode", corner, "post.log")
         for ring in ("p", "n"):
             edges, word = printed(text, f"edges_{ring}"), printed(text, f"word_{ring}")
             axes.plot(edges, word - edges, marker, label=f"ring {ring.upper()}, {corner}")

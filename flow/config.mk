@@ -9,6 +9,10 @@ export SYNTH_HDL_FRONTEND = slang
 # the arithmetic as plain logic
 export ADDER_MAP_FILE =
 
+# ABC maps at the typical corner, where these cells look fast, but at
+# ss_n40C_1v60 an or4 or maj3 takes over 1 ns
+export DONT_USE_CELLS = sky130_fd_sc_hd__or3* sky130_fd_sc_hd__or4* sky130_fd_sc_hd__maj3*
+
 # The flow repairs at -40 C, where ss is slowest and ff fastest at these
 # supplies. The script then times each corner at 100 C as well.
 export LIB_DIR        = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
@@ -19,7 +23,7 @@ export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.55
 
-export SETUP_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.7
 export HOLD_SLACK_MARGIN  = 0.1
 export TNS_END_PERCENT    = 100
 

@@ -1,77 +1,46 @@
 module catro_encoder (
-  input  logic [14:0] ph,
+  input  logic [14:0] bits,
   output logic [4:0]  phase,
   output logic        garbled
 );
 
-  // taps alternate in polarity along the ring
-  localparam logic [14:0] ODD_TAPS = 15'h2aaa;
-
   // reorderings of up to this many adjacent transitions are decoded
   localparam int BUBBLE_SPAN = 6;
 
-  // the second window starts this many taps into the circular code
-  localparam int SHIFT = 8;
+  // ones that a candidate front needs right behind it
+  localparam int LEAD = 14 - BUBBLE_SPAN;
 
-  typedef struct packed {
-    logic [4:0] phase;
-    logic       placed;
-    logic [3:0] margin;
-  } placement_t;
+  logic [29:0]      code;
+  logic [59:0]      twice;
+  logic [14:0]      placed;
+  logic [14:0][4:0] candidate;
 
-  // Count the ones of one 15-bit window and place the front inside it. The
-  // window's first bit tells which half of the period the front is in, and is
-  // trusted only when the front sits away from the window's edges.
-  function automatic placement_t place(input logic [14:0] window, input int start);
-    placement_t result;
-    logic [14:0] run;
-    logic [14:0] mismatch;
-    logic [14:0] beyond;
-    int boundary;
-    int position;
+  // circular code with one run of 15 ones
+  assign code  = {~bits, bits};
+  assign twice = {code, code};
 
-    // invert a window that starts with zeros
-    run      = window[0] ? window : ~window;
-    boundary = $countones(run);
-    position = window[0] ? start + boundary - 1 : start + boundary + 14;
-    if (position >= 30)
-      position -= 30;
+  // A word is a reordering of up to BUBBLE_SPAN adjacent transitions exactly
+  // when its code holds LEAD + 1 ones in a row. Only even fronts are tried, so
+  // the run may end at the front or one bit past it, and the front's phase
+  // counts the ones among the next BUBBLE_SPAN + 1 bits.
+  for (genvar index = 0; index < 15; index++) begin : fronts
+    localparam int FRONT = 2 * index;
 
-    // mismatches against the clean code of the result
-    mismatch = run ^ ~(15'h7fff << boundary);
+    logic [5:0] position;
 
-    // beyond[i] flags a mismatch at bit i or above
-    beyond   = mismatch;
-    beyond  |= beyond >> 1;
-    beyond  |= beyond >> 2;
-    beyond  |= beyond >> 4;
-    beyond  |= beyond >> 8;
+    assign placed[index] = &twice[FRONT + 30 -: LEAD] && (twice[FRONT + 30 - LEAD] || twice[FRONT + 1]);
+    assign position      = 6'(FRONT) + 6'($countones(twice[FRONT + 1 +: BUBBLE_SPAN + 1]));
+    assign candidate[index] = 5'((position >= 6'd30) ? position - 6'd30 : position);
+  end
 
-    // placed when every mismatch lies within BUBBLE_SPAN adjacent bits
-    result.placed = !(|(mismatch & (beyond >> BUBBLE_SPAN)));
-    result.phase  = position[4:0];
-    result.margin = (boundary < 15 - boundary) ? boundary[3:0] : 4'(15 - boundary);
-    return result;
-  endfunction
+  // every placed front gives the same phase
+  always_comb begin
+    phase = 5'd0;
+    for (int index = 0; index < 15; index++)
+      if (placed[index])
+        phase |= candidate[index];
+  end
 
-  logic [14:0] bits;
-  logic [14:0] window_low;
-  logic [14:0] window_shifted;
-  placement_t  low;
-  placement_t  shifted;
-  logic        use_low;
-
-  // the circular code is {~bits, bits}, and the second window starts at its bit SHIFT
-  assign bits           = ph ^ ODD_TAPS;
-  assign window_low     = bits;
-  assign window_shifted = {~bits[SHIFT-1:0], bits[14:SHIFT]};
-
-  assign low     = place(window_low, 0);
-  assign shifted = place(window_shifted, SHIFT);
-
-  // take the window whose front sits farther from its edges
-  assign use_low = low.placed && (!shifted.placed || low.margin >= shifted.margin);
-  assign garbled = !low.placed && !shifted.placed;
-  assign phase   = garbled ? 5'd0 : use_low ? low.phase : shifted.phase;
+  assign garbled = !(|placed);
 
 endmodule

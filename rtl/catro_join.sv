@@ -22,6 +22,7 @@ module catro_join (
       corrected = count;
   end
 
-  assign joined = 8'(corrected) * 8'd30 + 8'(phase);
+  // the pair {count, phase} stands for 30 count + phase
+  assign joined = {corrected, phase};
 
 endmodule

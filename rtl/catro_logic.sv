@@ -37,8 +37,13 @@ module catro_logic (
   logic [2:0] gs_n_held;
   logic       garbled_p;
   logic       garbled_n;
-  logic [7:0] adv_p_next;
-  logic [7:0] adv_n_next;
+  logic [7:0] step_p;
+  logic [7:0] step_n;
+  logic       repeated_p;
+  logic       repeated_n;
+  logic [3:0] count_difference;
+  logic [5:0] phase_difference;
+  logic [7:0] dout_next;
 
   catro_reset_sync reset_sync (.clk(clk), .rst_b(rst_b), .rst_n(rst_n));
 
@@ -64,7 +69,8 @@ module catro_logic (
     .gs_held     (gs_p_held),
     .phase       (phase_p),
     .garbled     (garbled_p),
-    .advance_next(adv_p_next),
+    .step        (step_p),
+    .repeated    (repeated_p),
     .advance     (adv_p)
   );
 
@@ -79,22 +85,28 @@ module catro_logic (
     .gs_held     (gs_n_held),
     .phase       (phase_n),
     .garbled     (garbled_n),
-    .advance_next(adv_n_next),
+    .step        (step_n),
+    .repeated    (repeated_n),
     .advance     (adv_n)
   );
 
   assign garbled = garbled_p || garbled_n;
 
-  // output code, held over a garbled word
+  // The output code is formed from the {count, phase} steps, in which
+  // adv = 30 count + phase, so that it is ready in the same stage as the
+  // advances. DOUT holds over a garbled word.
+  assign count_difference = {1'b0, step_p[7:5]} - {1'b0, step_n[7:5]};
+  assign phase_difference = {1'b0, step_p[4:0]} - {1'b0, step_n[4:0]};
+  assign dout_next        = 8'(30 * $signed(count_difference)) + 8'($signed(phase_difference));
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       dout <= 8'd0;
       err  <= 1'b0;
     end else begin
-      if (update && !garbled)
-        dout <= adv_p_next - adv_n_next;
-      if (load || update)
-        err <= err || garbled;
+      if (!repeated_p && !repeated_n)
+        dout <= dout_next;
+      err <= err || repeated_p || repeated_n;
     end
 
   // test mode

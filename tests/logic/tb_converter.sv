@@ -3,6 +3,7 @@
 module tb_converter;
 
   localparam real CLOCK_PERIOD = 6.25;
+  localparam int  LATENCY = 4;
   localparam int  SAMPLES = 200;
   localparam logic [14:0] GARBLED_WORD = 15'b111110000001111 ^ 15'h2aaa;
 
@@ -47,7 +48,7 @@ module tb_converter;
   endtask
 
   // Advance of both rings over sample k, from the events the model counted.
-  // DOUT shows sample k three clocks later.
+  // DOUT shows sample k LATENCY clocks later.
   function automatic int truth(input int k);
     return int'((history_p[k] - history_p[k - 1]) - (history_n[k] - history_n[k - 1]));
   endfunction
@@ -75,7 +76,7 @@ module tb_converter;
     repeat (10) @(negedge clk);
     rst_b = 1'b1;
 
-    // after each edge, the model holds sample k and DOUT holds sample k - 3
+    // after each edge, the model holds sample k and DOUT holds sample k - LATENCY
     total = 0;
     total_absolute = 0;
     exact = 0;
@@ -85,7 +86,7 @@ module tb_converter;
       history_n.push_back(ring_n.sampled_events);
       if (k >= 20) begin
         code = int'($signed(dout));
-        d = code - truth(k - 3);
+        d = code - truth(k - LATENCY);
         total += code;
         total_absolute += (d < 0) ? -d : d;
         if (d == 0)
@@ -109,10 +110,12 @@ module tb_converter;
     history_n.push_back(ring_n.sampled_events);
     inject = 1'b0;
     k++;
-    @(negedge clk);
-    history_p.push_back(ring_p.sampled_events);
-    history_n.push_back(ring_n.sampled_events);
-    k++;
+    repeat (2) begin
+      @(negedge clk);
+      history_p.push_back(ring_p.sampled_events);
+      history_n.push_back(ring_n.sampled_events);
+      k++;
+    end
     held = int'($signed(dout));
     if (err)
       fail($sformatf("%s ERR set before the garbled word reached it", label));
@@ -129,9 +132,9 @@ module tb_converter;
       history_p.push_back(ring_p.sampled_events);
       history_n.push_back(ring_n.sampled_events);
       k++;
-      d = int'($signed(dout)) - truth(k - 3);
+      d = int'($signed(dout)) - truth(k - LATENCY);
       if (d > 2 || d < -2)
-        fail($sformatf("%s DOUT %0d after a garbled word, %0d expected", label, $signed(dout), truth(k - 3)));
+        fail($sformatf("%s DOUT %0d after a garbled word, %0d expected", label, $signed(dout), truth(k - LATENCY)));
     end
   endtask
 

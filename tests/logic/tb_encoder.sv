@@ -12,7 +12,7 @@ module tb_encoder;
   // error of the last decoded word in LSB, -1 when flagged
   int          error;
 
-  catro_encoder dut (.ph(ph), .phase(phase), .garbled(garbled));
+  catro_encoder dut (.bits(ph ^ 15'h2aaa), .phase(phase), .garbled(garbled));
 
   function automatic int distance(input int a, input int b);
     int d;

@@ -29,21 +29,23 @@ module tb_join;
               int seen;
               int expected;
               int d;
+              int value;
               seen  = (truth < count_delay) ? count - 1 : count;
               gs    = to_gray((seen + 8) % 8);
               hs    = (truth < 20 + flag_delay) ? 1'((count + 7) % 2) : 1'(count % 2);
               phase = 5'((truth + error + 30) % 30);
               #1;
               expected = (30 * count + truth) % 240;
-              d = (int'(joined) - expected + 480) % 240;
+              value = 30 * int'(joined[7:5]) + int'(joined[4:0]);
+              d = (value - expected + 480) % 240;
               if (d > 120)
                 d = 240 - d;
               cases++;
-              if (d > 2 || joined >= 8'd240) begin
+              if (d > 2 || joined[4:0] >= 5'd30) begin
                 failures++;
                 if (failures <= 20)
                   $display("FAIL join: count %0d phase %0d delays %0d/%0d error %0d gives %0d, expected %0d",
-                           count, truth, count_delay, flag_delay, error, joined, expected);
+                           count, truth, count_delay, flag_delay, error, value, expected);
               end else if (d > worst) begin
                 worst = d;
               end

@@ -2,7 +2,7 @@
 
 module tb_model;
 
-  localparam int LATENCY = 3;
+  localparam int LATENCY = 4;
   localparam int SINE_SAMPLES = 2000;
   localparam int STEP_SAMPLES = 1200;
   localparam int STEP_LENGTH = 100;

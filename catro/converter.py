@@ -11,7 +11,7 @@ TAPS = 15
 
 # clock edges from the sample until the logic shows it
 PHASE_LATENCY = 2
-ADVANCE_LATENCY = 3
+ADVANCE_LATENCY = 4
 
 
 CORE_NAMES = (

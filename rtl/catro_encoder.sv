@@ -1,7 +1,11 @@
 module catro_encoder (
-  input  logic [14:0] bits,
-  output logic [4:0]  phase,
-  output logic        garbled
+  input  logic [14:0]      bits,
+  output logic [14:0]      placed,
+  output logic [14:0][2:0] ahead,
+  input  logic [14:0]      placed_held,
+  input  logic [14:0][2:0] ahead_held,
+  output logic [4:0]       phase,
+  output logic             garbled
 );
 
   // reorderings of up to this many adjacent transitions are decoded
@@ -12,7 +16,6 @@ module catro_encoder (
 
   logic [29:0]      code;
   logic [59:0]      twice;
-  logic [14:0]      placed;
   logic [14:0][4:0] candidate;
 
   // circular code with one run of 15 ones
@@ -28,8 +31,12 @@ module catro_encoder (
 
     logic [5:0] position;
 
+    // early half, ahead of a register
     assign placed[index] = &twice[FRONT + 30 -: LEAD] && (twice[FRONT + 30 - LEAD] || twice[FRONT + 1]);
-    assign position      = 6'(FRONT) + 6'($countones(twice[FRONT + 1 +: BUBBLE_SPAN + 1]));
+    assign ahead[index]  = 3'($countones(twice[FRONT + 1 +: BUBBLE_SPAN + 1]));
+
+    // late half
+    assign position         = 6'(FRONT) + 6'(ahead_held[index]);
     assign candidate[index] = 5'((position >= 6'd30) ? position - 6'd30 : position);
   end
 
@@ -37,10 +44,10 @@ module catro_encoder (
   always_comb begin
     phase = 5'd0;
     for (int index = 0; index < 15; index++)
-      if (placed[index])
+      if (placed_held[index])
         phase |= candidate[index];
   end
 
-  assign garbled = !(|placed);
+  assign garbled = !(|placed_held);
 
 endmodule

@@ -17,65 +17,84 @@ module catro_ring_path (
   // taps alternate in polarity along the ring
   localparam logic [14:0] ODD_TAPS = 15'h2aaa;
 
-  logic [14:0] bits_held;
-  logic        hs_held;
-  logic [4:0]  phase_comb;
-  logic        garbled_comb;
-  logic [2:0]  gs_late;
-  logic        hs_late;
-  logic [7:0]  joined;
-  logic [7:0]  joined_last;
-  logic [5:0]  phase_difference;
-  logic        borrow;
-  logic [4:0]  phase_step;
-  logic [2:0]  count_step;
-  logic [5:0]  phase_sum;
-  logic [5:0]  phase_wrapped;
-  logic        carry;
-  logic [2:0]  count_sum;
-  logic [7:0]  joined_substitute;
+  logic [14:0]      bits;
+  logic [14:0]      placed;
+  logic [14:0][2:0] ahead;
+  logic [14:0]      idle_placed;
+  logic [14:0][2:0] idle_ahead;
+  logic [14:0]      placed_held;
+  logic [14:0][2:0] ahead_held;
+  logic             hs_held;
+  logic [4:0]       phase_comb;
+  logic             garbled_comb;
+  logic [7:0]       joined_comb;
+  logic [7:0]       joined;
+  logic [7:0]       joined_last;
+  logic [5:0]       phase_difference;
+  logic             borrow;
+  logic [4:0]       phase_step;
+  logic [2:0]       count_step;
+  logic [5:0]       phase_sum;
+  logic             carry;
+  logic [7:0]       joined_substitute;
 
-  // Input registers. The odd taps are inverted on the way in, so that the
-  // register resets to zero, the clean code of phase 29, and no garbled word
-  // follows reset.
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      bits_held <= 15'd0;
-      gs_held   <= 3'd0;
-      hs_held   <= 1'b0;
-    end else begin
-      bits_held <= ph ^ ODD_TAPS;
-      gs_held   <= gs;
-      hs_held   <= hs;
-    end
+  // The early half of the encoder sits ahead of the input registers, which
+  // have most of a clock to spare after the sampler flops.
+  assign bits = ph ^ ODD_TAPS;
 
-  // encode
   catro_encoder encoder (
-    .bits   (bits_held),
-    .phase  (phase_comb),
-    .garbled(garbled_comb)
+    .bits       (bits),
+    .placed     (placed),
+    .ahead      (ahead),
+    .placed_held(placed_held),
+    .ahead_held (ahead_held),
+    .phase      (phase_comb),
+    .garbled    (garbled_comb)
   );
 
+  // encoding of the clean code of phase 29, so that no garbled word follows reset
+  catro_encoder idle_encoder (
+    .bits       (15'd0),
+    .placed     (idle_placed),
+    .ahead      (idle_ahead),
+    .placed_held(idle_placed),
+    .ahead_held (idle_ahead),
+    .phase      (),
+    .garbled    ()
+  );
+
+  // input registers
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      phase   <= 5'd0;
-      garbled <= 1'b0;
-      gs_late <= 3'd0;
-      hs_late <= 1'b0;
+      placed_held <= idle_placed;
+      ahead_held  <= idle_ahead;
+      gs_held     <= 3'd0;
+      hs_held     <= 1'b0;
     end else begin
-      phase   <= phase_comb;
-      garbled <= garbled_comb;
-      gs_late <= gs_held;
-      hs_late <= hs_held;
+      placed_held <= placed;
+      ahead_held  <= ahead;
+      gs_held     <= gs;
+      hs_held     <= hs;
     end
 
   // join
   catro_join phase_join (
-    .phase (phase),
-    .gs    (gs_late),
-    .hs    (hs_late),
-    .joined(joined)
+    .phase (phase_comb),
+    .gs    (gs_held),
+    .hs    (hs_held),
+    .joined(joined_comb)
   );
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      joined  <= 8'd0;
+      garbled <= 1'b0;
+    end else begin
+      joined  <= joined_comb;
+      garbled <= garbled_comb;
+    end
+
+  assign phase = joined[4:0];
 
   // first difference modulo 240, on {count, phase} pairs
   assign phase_difference = {1'b0, joined[4:0]} - {1'b0, joined_last[4:0]};
@@ -83,13 +102,10 @@ module catro_ring_path (
   assign phase_step       = borrow ? 5'(phase_difference + 6'd30) : 5'(phase_difference);
   assign count_step       = joined[7:5] - joined_last[7:5] - 3'(borrow);
 
-  // Extrapolated pair, with both sums formed at once. Adding 2 modulo 32
-  // subtracts 30, and its carry tells whether the phase wrapped.
+  // joined phase run on by the last step
   assign phase_sum         = {1'b0, joined_last[4:0]} + {1'b0, step[4:0]};
-  assign phase_wrapped     = {1'b0, joined_last[4:0]} + {1'b0, step[4:0]} + 6'd2;
-  assign carry             = phase_wrapped[5];
-  assign count_sum         = joined_last[7:5] + step[7:5];
-  assign joined_substitute = carry ? {count_sum + 3'd1, phase_wrapped[4:0]} : {count_sum, phase_sum[4:0]};
+  assign carry             = phase_sum >= 6'd30;
+  assign joined_substitute = {joined_last[7:5] + step[7:5] + 3'(carry), 5'(carry ? phase_sum - 6'd30 : phase_sum)};
 
   // a garbled word repeats the last step, and the joined phase runs on by it
   always_ff @(posedge clk or negedge rst_n)

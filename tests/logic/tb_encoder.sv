@@ -2,17 +2,21 @@
 
 module tb_encoder;
 
-  logic [14:0] ph;
-  logic [4:0]  phase;
-  logic        garbled;
-  int          failures = 0;
-  int          cases = 0;
-  int          worst = 0;
+  logic [14:0]      ph;
+  logic [14:0]      placed;
+  logic [14:0][2:0] ahead;
+  logic [4:0]       phase;
+  logic             garbled;
+  int               failures = 0;
+  int               cases = 0;
+  int               worst = 0;
 
   // error of the last decoded word in LSB, -1 when flagged
-  int          error;
+  int               error;
 
-  catro_encoder dut (.bits(ph ^ 15'h2aaa), .phase(phase), .garbled(garbled));
+  // both halves of the encoder, without the register between them
+  catro_encoder dut (.bits(ph ^ 15'h2aaa), .placed(placed), .ahead(ahead), .placed_held(placed), .ahead_held(ahead),
+                     .phase(phase), .garbled(garbled));
 
   function automatic int distance(input int a, input int b);
     int d;

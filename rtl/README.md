@@ -5,8 +5,8 @@ The logic turns each ring's sampled tap word and counter bits into a phase advan
 | module | contents |
 |---|---|
 | catro_logic | reset synchronizer, two ring paths, output code, ERR, test-mode controller |
-| catro_ring_path | input registers, encoder, phase join, first difference modulo 240 |
-| catro_encoder | two ones counters over the circular ring code |
+| catro_ring_path | input registers, encoder, phase join, first difference modulo 240, advance |
+| catro_encoder | fronts placed on runs of ones in the circular ring code |
 | catro_join | Gray count and flag joined with the phase |
 | catro_testmode | test-mode sequence, word registers and scan register |
 | catro_sync, catro_reset_sync | 2-flop synchronizers |
@@ -16,9 +16,9 @@ The logic turns each ring's sampled tap word and counter bits into a phase advan
 
 Each tap bit is inverted on odd taps, and the 15 bits b and their complement form a circular 30-bit code {~b, b} with one run of 15 ones. The phase (0 to 29, in LSB of 1/30 of a ring period) is the position of the last one of that run. It is 0 just after T0 rises, 14 just before T0 falls and 15 just after it falls.
 
-The encoder follows the ones-counter encoding of Design of VCO-based ADCs, Paper H, sections 4.3 to 4.7. Two windows of 15 bits are taken from the circular code, one starting at bit 0 and one at bit 8. In each window the number of ones places the front, and the window's first bit tells which half of the period it lies in. Reordered transitions near the front leave the number of ones unchanged, so a bubble costs nothing as long as it stays inside the window. The window whose front lies farther from its own edges is used, so a bubble across the wrap at tap 0 or tap 14 is read in the other window.
+The encoder gives the result of the ones-counter encoding of Design of VCO-based ADCs, Paper H, sections 4.3 to 4.7, without counting a whole window. A reordering of up to six adjacent transitions changes only the six bits after the front of the run and the six bits that mirror them at its tail, so at least nine ones in a row remain. Conversely, every code with nine ones in a row is such a reordering. Its phase is the position of the last of those nine ones plus the number of ones among the next six bits, which is what a ones counter over the 15 bits starting at the run gives.
 
-A window places the code only if the bits that differ from the clean code of its result lie within six adjacent bits. A reordering of up to six adjacent transitions changes only the bits of its own group, and at least one of the two windows holds that group clear of its first bit, so that window places the code exactly. When neither window places the code, the sample is garbled.
+Only the 15 even positions are tried as fronts. A front is placed when the eight bits up to it are ones and the run reaches one bit further on either side, and its phase is its position plus the number of ones among the next seven bits. The flag and the count of each front are formed ahead of the input registers, in the clock after the sampler flops. Every placed front gives the same phase, so their phases are ORed after the registers. When no front is placed, the sample is garbled and the phase reads 0.
 
 Every order of up to six adjacent transitions is decoded to the exact number of transitions that have occurred. These orders give 960 distinct words, and no other word is placed. Two fronts, a stray bit far from the front and alternating bits are therefore flagged as garbled.
 
@@ -32,7 +32,7 @@ The Gray count GS is converted to binary. A count sampled just after T0 rose may
 | phase 28 or above and parity(GS) not equal to HS | count - 1 |
 | otherwise | count |
 
-The joined phase is 30 times the count plus the phase, modulo 240. Each ring's advance is the difference of successive joined phases modulo 240, and DOUT is adv_p minus adv_n in two's complement. The rule holds for a count delay of 0 to 6 LSB, a flag delay of -1 to 6 LSB and an encoder error of up to 2 LSB.
+The joined phase is 30 times the count plus the phase, modulo 240. The logic carries it as the pair {count, phase}, and each ring's step, the difference of successive joined phases modulo 240, is taken on the pairs, the phase modulo 30 with a borrow from the count. The advance is 30 times the step's count plus its phase, and DOUT is adv_p minus adv_n in two's complement, formed from the two steps directly so that it is ready with the advances. The rule holds for a count delay of 0 to 6 LSB, a flag delay of -1 to 6 LSB and an encoder error of up to 2 LSB.
 
 A garbled sample sets ERR, which stays set until reset. The ring's last advance is repeated and its joined phase is advanced by that amount, so the next difference is normal. DOUT keeps its value for that sample.
 
@@ -40,13 +40,14 @@ A garbled sample sets ERR, which stays set until reset. The ring's last advance 
 
 The SPICE sampler flops take sample k on CLK edge k.
 
-| signal | valid after CLK edge |
+| register | valid after CLK edge |
 |---|---|
-| input registers (PH, GS, HS of both rings) | k + 1 |
-| phase_p, phase_n, garbled | k + 2 |
-| adv_p, adv_n, DOUT, ERR | k + 3 |
+| input registers (flag and ones ahead of each even front, GS, HS of both rings) | k + 1 |
+| joined phase of each ring (phase_p, phase_n), garbled | k + 2 |
+| last joined phase and step of each ring | k + 3 |
+| adv_p, adv_n, DOUT, ERR | k + 4 |
 
-RST_B resets the logic at once and is released inside on the second CLK edge after it rises. The first sample after release only loads the previous joined phase, so DOUT and the advances change first on the fourth CLK edge after the internal release. The input registers reset to the clean code of phase 29, so that no garbled word follows reset.
+RST_B resets the logic at once and is released inside on the second CLK edge after it rises. The first sample after release only loads the previous joined phase, so DOUT and the advances change first on the fifth CLK edge after the internal release. The input registers reset to the encoding of the clean code of phase 29, so that no garbled word follows reset.
 
 ## Test mode
 

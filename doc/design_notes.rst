@@ -444,3 +444,21 @@ missed by 9.5 ns. The encoder and phase join took about 15.8 ns in one stage
 there, and every other stage of the datapath (first difference modulo 240,
 DOUT) missed by 4.5 to 7 ns, because a flop's clock-to-output is about
 0.85 ns and a maj3_1 about 1 ns at that corner.
+
+The encoder now places a front wherever nine ones stand in a row in the
+circular code. That gives the same 960 words and phases as the two ones
+counters with far less depth, but the whole encoder behind the input
+registers still missed setup by 0.64 ns. The flag and ones count of each even
+front are therefore formed ahead of the input registers, where the sample has
+most of a clock after the sampler flops, and the phase join moved in front of
+the phase register. The first difference and its run-on over a garbled sample
+work on {count, phase} pairs, so that no stage adds a multiple of 30, and DOUT
+is formed from the two rings' steps in the stage that forms the advances.
+DOUT, the advances and ERR now come one clock later (k + 4) and the phases
+where they were (k + 2). Synthesis leaves out the or3, or4 and maj3 cells, and
+the flow repairs setup to a 0.7 ns margin. The next run routed with no
+violation and met both corners, with a setup slack of 0.150 ns at
+ss_n40C_1v60 (DOUT and the run-on joined phase bind), 0.926 ns at ss_100C_1v60
+and 3.37 ns at the fast corner, and a hold slack of 0.205 ns at slow and
+0.112 ns at fast. It has 2,752 cells on 47,646 square microns of core at 54%
+utilisation.

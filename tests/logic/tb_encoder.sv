@@ -11,6 +11,8 @@ module tb_encoder;
   int               cases = 0;
   int               worst = 0;
 
+  int               placed_words;
+
   // error of the last decoded word in LSB, -1 when flagged
   int               error;
 
@@ -149,7 +151,22 @@ module tb_encoder;
     expect_garbled("stray one far from the front", word_after(3, 64'd0) ^ 15'h0400);
     expect_garbled("stray zero far from the front", word_after(12, 64'd0) ^ 15'h0020);
 
-    $display("encoder: %0d failures in %0d cases, worst bubble error %0d LSB", failures, cases, worst);
+    // the reorderings give 960 distinct words, and no other word may be placed
+    placed_words = 0;
+    for (int word = 0; word < 32768; word++) begin
+      ph = 15'(word);
+      #1;
+      if (!garbled)
+        placed_words++;
+    end
+    cases++;
+    if (placed_words != 960) begin
+      failures++;
+      $display("FAIL encoder: %0d of 32768 words placed, 960 expected", placed_words);
+    end
+
+    $display("encoder: %0d failures in %0d cases, worst bubble error %0d LSB, %0d words placed", failures, cases,
+             worst, placed_words);
     $display("tb_encoder failures %0d", failures);
     $finish;
   end

@@ -98,7 +98,7 @@ The vvp path is relative to the directory that ngspice runs in, so a deck run by
 
 | testbench | checks |
 |---|---|
-| tb_encoder | hand-made words, every clean code, bubbles across the wrap at tap 0 and tap 14 in both orders, every order of 2 to 6 adjacent transitions at every position and after every number of them (within 2 LSB and not flagged, worst error and flagged share printed for each width), garbled words flagged |
+| tb_encoder | hand-made words, every clean code, bubbles across the wrap at tap 0 and tap 14 in both orders, every order of 2 to 6 adjacent transitions at every position and after every number of them (within 2 LSB and not flagged, worst error and flagged share printed for each width), garbled words flagged, exactly 960 of the 32,768 words placed |
 | tb_join | every phase, count, count delay 0 to 6 LSB, flag delay -1 to 6 LSB and encoder error of ±2 LSB (joined phase within 2 LSB) |
 | tb_testmode | ring pairs from 50 to 450 MHz with a fixed-seed random phase, both windows, two windows each: word within ±1 count of the TC edges while EN is high, EN and CLR_B pulse lengths, scan framing |
 | tb_converter | ring pairs at constant frequencies: DOUT against the model's sampled advances, mean code against 30 (f_p - f_n) / 160 MHz, and a garbled word that sets ERR while DOUT holds |

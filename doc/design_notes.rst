@@ -440,7 +440,7 @@ Logic too slow at the slow corner
 
 The first run of the stock flow routed the logic with no violation and met
 hold at both corners and setup at the fast one, but setup at ss_n40C_1v60
-missed by 9.5 ns. The encoder and phase join took about 15.8 ns in one stage
+missed by 8.65 ns. The encoder and phase join took about 15.8 ns in one stage
 there, and every other stage of the datapath (first difference modulo 240,
 DOUT) missed by 4.5 to 7 ns, because a flop's clock-to-output is about
 0.85 ns and a maj3_1 about 1 ns at that corner.
@@ -461,4 +461,4 @@ violation and met both corners, with a setup slack of 0.150 ns at
 ss_n40C_1v60 (DOUT and the run-on joined phase bind), 0.926 ns at ss_100C_1v60
 and 3.37 ns at the fast corner, and a hold slack of 0.205 ns at slow and
 0.112 ns at fast. It has 2,752 cells on 47,646 square microns of core at 54%
-utilisation.
+utilisation, against 2,772 cells on 40,189 square microns at 63% before.

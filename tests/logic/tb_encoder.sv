@@ -2,17 +2,23 @@
 
 module tb_encoder;
 
-  logic [14:0] ph;
-  logic [4:0]  phase;
-  logic        garbled;
-  int          failures = 0;
-  int          cases = 0;
-  int          worst = 0;
+  logic [14:0]      ph;
+  logic [14:0]      placed;
+  logic [14:0][2:0] ahead;
+  logic [4:0]       phase;
+  logic             garbled;
+  int               failures = 0;
+  int               cases = 0;
+  int               worst = 0;
+
+  int               placed_words;
 
   // error of the last decoded word in LSB, -1 when flagged
-  int          error;
+  int               error;
 
-  catro_encoder dut (.ph(ph), .phase(phase), .garbled(garbled));
+  // both halves of the encoder, without the register between them
+  catro_encoder dut (.bits(ph ^ 15'h2aaa), .placed(placed), .ahead(ahead), .placed_held(placed), .ahead_held(ahead),
+                     .phase(phase), .garbled(garbled));
 
   function automatic int distance(input int a, input int b);
     int d;
@@ -145,7 +151,22 @@ module tb_encoder;
     expect_garbled("stray one far from the front", word_after(3, 64'd0) ^ 15'h0400);
     expect_garbled("stray zero far from the front", word_after(12, 64'd0) ^ 15'h0020);
 
-    $display("encoder: %0d failures in %0d cases, worst bubble error %0d LSB", failures, cases, worst);
+    // the reorderings give 960 distinct words, and no other word may be placed
+    placed_words = 0;
+    for (int word = 0; word < 32768; word++) begin
+      ph = 15'(word);
+      #1;
+      if (!garbled)
+        placed_words++;
+    end
+    cases++;
+    if (placed_words != 960) begin
+      failures++;
+      $display("FAIL encoder: %0d of 32768 words placed, 960 expected", placed_words);
+    end
+
+    $display("encoder: %0d failures in %0d cases, worst bubble error %0d LSB, %0d words placed", failures, cases,
+             worst, placed_words);
     $display("tb_encoder failures %0d", failures);
     $finish;
   end

@@ -169,7 +169,46 @@ sources are added. Both are estimates from .noise at one operating point,
 because ngspice has no periodic noise analysis, and the one-stage jitter
 estimate overstates the jitter of the running ring (see the design notes).
 
-@NOISE@
+.. list-table:: Model bench at each corner (noise figures are estimates)
+   :header-rows: 1
+
+   * - Figure
+     - ss_1v62_m40c
+     - tt_1v80_27c
+     - ff_1v98_85c
+   * - Transconductor input-referred noise, 10 kHz to 5 MHz (uV rms)
+     - 193.8
+     - 180.2
+     - 169.1
+   * - of which the degeneration resistor (uV rms)
+     - 29.5
+     - 32.3
+     - 33.5
+   * - Ring period jitter, from one stage (fs rms)
+     - 692
+     - 1688
+     - 3548
+   * - Third harmonic of fP - fN from the knots (dBc)
+     - -57.1
+     - -54.4
+     - -40.8
+   * - Second and third harmonic of DOUT (dBc)
+     - -78.6 / -56.7
+     - -75.6 / -53.9
+     - -77.2 / -40.7
+   * - SNDR over 5 MHz (dB)
+     - 53.46
+     - 52.27
+     - 40.64
+
+The transconductor noise is integrated over its .noise run with the 200 ohm
+sources, and the resistor's share is taken from its own noise sources in
+the same run. The ring jitter is taken from a .noise run of one stage at the
+mid-scale current. At ff_1v98_85c the SNDR is set by the third harmonic of
+the ring's tuning curve, not by noise. The plot of SNDR against input level
+runs the model again on the tt_1v80_27c knots and noise estimates, one
+8192-sample record for each level, so a point can move by a few tenths of a
+dB with the noise draw.
 
 .. image:: sndr_level.png
 

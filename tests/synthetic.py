@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from catro.converter import ADVANCE_LATENCY, PHASE_LATENCY
+
 VDD = 1.8
 STEP = 2e-12
 
@@ -40,8 +42,8 @@ def converter_table(frequencies, stop=120e-9, period=6.25e-9, clock_delay=1e-9,
                     buffer_delay=0.2e-9, phase_errors=None, advance_errors=None, garbled=()):
     """Taps, sample clocks and logic outputs of an ideal converter.
 
-    The logic shows the phase of sample k two clock edges later and its
-    advance three edges later; errors add to the shown values.
+    The logic shows the phase of sample k PHASE_LATENCY clock edges later and
+    its advance ADVANCE_LATENCY edges later. Errors add to the shown values.
     """
     time = grid(stop)
     table = {"time": time, "clk": square(time, period, clock_delay)}
@@ -64,9 +66,9 @@ def converter_table(frequencies, stop=120e-9, period=6.25e-9, clock_delay=1e-9,
         if advance_errors and ring in advance_errors:
             for index, error in advance_errors[ring].items():
                 advance[index] += error
-        table.update(bus_columns(time, f"phase_{ring}", 5, edges[2:], phase[:-2]))
-        table.update(bus_columns(time, f"adv_{ring}", 8, edges[3:], advance[:-3]))
-    table["garbled"] = bus_columns(time, "garbled", 1, edges[2:], flags[:-2])["garbled0"]
+        table.update(bus_columns(time, f"phase_{ring}", 5, edges[PHASE_LATENCY:], phase[:-PHASE_LATENCY]))
+        table.update(bus_columns(time, f"adv_{ring}", 8, edges[ADVANCE_LATENCY:], advance[:-ADVANCE_LATENCY]))
+    table["garbled"] = bus_columns(time, "garbled", 1, edges[PHASE_LATENCY:], flags[:-PHASE_LATENCY])["garbled0"]
     return table, instants
 
 

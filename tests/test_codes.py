@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from catro import codes
-from catro.converter import core_names
+from catro.converter import ADVANCE_LATENCY, core_names
 from catro.waves import WaveError
 
 import synthetic
@@ -20,7 +20,7 @@ def converter_columns(frequency_p, frequency_n):
     total = {ring: np.floor(30 * f * (instants - 0.3e-9)).astype(int)
              for ring, f in (("p", frequency_p), ("n", frequency_n))}
     dout = np.diff(total["p"], prepend=total["p"][0]) - np.diff(total["n"], prepend=total["n"][0])
-    table.update(synthetic.bus_columns(table["time"], "dout", 8, edges[3:], dout[:-3] & 0xFF))
+    table.update(synthetic.bus_columns(table["time"], "dout", 8, edges[ADVANCE_LATENCY:], dout[:-ADVANCE_LATENCY] & 0xFF))
     renamed = {}
     for name, values in table.items():
         if name.startswith("tap_"):

@@ -122,3 +122,12 @@ def test_table_with_sources():
     assert "| Span | at least 200 | 225.4 | MHz | ss_1v62_m40c | extracted ring | +25.4 MHz (+13%) |" in text
     with pytest.raises(results.TableError, match="not in the configuration"):
         results.table(rows, ROWS)
+
+
+def test_two_sided_row_takes_the_value_nearest_either_bound():
+    rows = {"stale": {"figure": "counter.stale_lsb", "min": 0, "max": 6, "unit": "LSB", "about": "Stale"}}
+    for values in (("1.0", "5.5"), ("5.5", "1.0")):
+        text = "row,where,value\n" + "".join(f"stale,tt_1v80_27c,{value}\n" for value in values)
+        assert cells(results.corner_table(rows, text), "Stale")[3] == "5.5"
+    text = "row,where,value\nstale,tt_1v80_27c,0.4\nstale,tt_1v80_27c,5.5\n"
+    assert cells(results.corner_table(rows, text), "Stale")[3] == "0.4"

@@ -105,23 +105,26 @@ ONE_RUN_COLUMN = "one run"
 
 
 def read_rows_of(config):
-    """Every [[spec]] row of a configuration and the files it includes, by name."""
+    """Every [[spec]] row of a configuration, those of the files it includes first, by name."""
     root = os.path.dirname(os.path.dirname(os.path.abspath(config)))
-    rows = {}
-    pending = [config]
-    while pending:
-        path = pending.pop()
-        with open(path if os.path.isabs(path) else os.path.join(root, path), "rb") as handle:
-            data = tomllib.load(handle)
-        if "include" in data:
-            pending.append(data["include"])
-        for row in data.get("spec", []):
-            rows[row["name"]] = row
+    with open(config if os.path.isabs(config) else os.path.join(root, config), "rb") as handle:
+        data = tomllib.load(handle)
+    rows = read_rows_of(os.path.join(root, data["include"])) if "include" in data else {}
+    for row in data.get("spec", []):
+        rows[row["name"]] = row
     return rows
 
 
 def worst(values, row):
-    return min(values) if "min" in row else max(values)
+    """The value nearest to, or farthest past, either bound of the row."""
+    def inside(value):
+        distances = []
+        if "min" in row:
+            distances.append(value - row["min"])
+        if "max" in row:
+            distances.append(row["max"] - value)
+        return min(distances)
+    return min(values, key=inside)
 
 
 def corner_table(rows, text, source=None):
@@ -154,7 +157,7 @@ def corner_table(rows, text, source=None):
         cells = []
         for corner in CORNERS + (ONE_RUN_COLUMN,):
             values = found.get(name, {}).get(corner)
-            cells.append(f"{worst(values, row):g}" if values else "")
+            cells.append(f"{worst(values, row):.4g}" if values else "")
         stretch = " (stretch)" if row.get("stretch") else ""
         out += [f"   * - {row.get('about', name)}{stretch}", f"     - {limit} {unit}".rstrip(),
                 f"     - {source or SOURCES.get(bench, TRANSISTORS)}"] + [f"     - {cell}" for cell in cells]

@@ -48,7 +48,7 @@ Ports
      - test mode, window of 1024 clocks when WIN_LONG is high and 128 when low
    * - DOUT[7:0]
      - out
-     - two's complement code, valid @LATENCY@ CLK edges after its sample
+     - two's complement code, valid four CLK edges after its sample
    * - ERR
      - out
      - a garbled ring code was seen since reset
@@ -62,8 +62,7 @@ Operating conditions
 The converter is characterised at three corners of process, supply and
 temperature: tt_1v80_27c, ss_1v62_m40c (with high resistor and capacitor
 corners) and ff_1v98_85c (with low ones). Each block's shortest bench was also
-run at the crossings of the supply and temperature ranges
-(doc/crossings.rst).
+run at the crossings of the supply and temperature ranges, as recorded in Crossings.
 
 Output code
 -----------
@@ -83,10 +82,10 @@ normal.
 Timing and reset
 ----------------
 
-DOUT, the advances and ERR are valid @LATENCY@ CLK edges after the edge that
+DOUT, the advances and ERR are valid four CLK edges after the edge that
 takes their sample. RST_B resets the logic at once and is released inside on
 the second CLK edge after it rises. The first sample after release only loads
-the previous phase, so DOUT first changes @FIRST@ CLK edges after the
+the previous phase, so DOUT first changes five CLK edges after the
 internal release.
 
 Test mode
@@ -237,7 +236,29 @@ The logic is synthesised and routed by the kit's stock OpenROAD flow on
 sky130_fd_sc_hd, with the ss_n40C_1v60 and ff_n40C_1v95 libraries, and timed
 on the routed netlist at ss and ff at -40 C and 100 C with a 5% derate.
 
-@FLOW@
+.. list-table:: Logic after the stock flow
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Routing violations
+     - @ROUTE@
+   * - Setup and hold slack, ss at 1.60 V (ns)
+     - @SETUP_SLOW@ and @HOLD_SLOW@
+   * - Setup and hold slack, ff at 1.95 V (ns)
+     - @SETUP_FAST@ and @HOLD_FAST@
+   * - Core area (square microns)
+     - @AREA@
+   * - Standard cells
+     - @CELLS@
+   * - Utilisation
+     - @UTIL@ %
+
+The slow and fast slacks are the worst of each library at -40 C and 100 C.
+The logic is pipelined so that the ones count ahead of each even front is
+formed before the input registers, where the sampled taps have most of a
+clock, and DOUT is formed from the two rings' steps in the stage that forms
+the advances.
 
 Layout
 ------
@@ -258,7 +279,39 @@ transconductor, samplers, counters and logic are not drawn.
 Limitations
 -----------
 
-@LIMITS@
+Three rows of the specification are not met, and each stands in the
+project's pending list with its figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Cause
+   * - SNDR over 5 MHz at -6 dBFS, at least 46 dB
+     - 40.64 dB at ff_1v98_85c (52.27 at tt, 53.46 at ss)
+     - the third harmonic of the tuning curve at ff
+   * - Third harmonic of the differential tuning, at most -52 dBc
+     - -40.8 dBc at ff_1v98_85c (-54.4 at tt, -57.1 at ss)
+     - the ff ring curve's slope peaks mid-range, and the current span that
+       ss needs for its own span puts that cubic term in band
+   * - SNDR at typical, stretch goal of 54 dB
+     - 52.27 dB
+     - transconductor noise and the third harmonic at tt
+
+The attempts on the ring and the transconductor are recorded in the design
+notes. Reaching -52 dBc at ff would need the ff current span to be about 0.6
+of the ss span, or a ring whose ff curve is straight over its range.
+
+At ss transistors with low resistors and capacitors, a crossing outside the
+three corners of the specification, the transconductor's range widens to
+7.5 to 125 uA and the slow ring misses 60 MHz at -0.4 V (Crossings).
+
+The planted circuit fault (ring P's floor mirror in the transconductor ten
+times too wide) is aimed at the SNDR row. Because that row already fails at
+ff_1v98_85c, the sign-off run cannot count its catch, and it stands in the
+pending list. In a design run at tt_1v80_27c it took the SNDR from 52.3 to
+42.1 dB.
 
 The plots were written by tools/plots.py from the run named above, and the
 tables by tools/results.py from its spec/values.csv.

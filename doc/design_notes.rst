@@ -462,3 +462,24 @@ ss_n40C_1v60 (DOUT and the run-on joined phase bind), 0.926 ns at ss_100C_1v60
 and 3.37 ns at the fast corner, and a hold slack of 0.205 ns at slow and
 0.112 ns at fast. It has 2,752 cells on 47,646 square microns of core at 54%
 utilisation, against 2,772 cells on 40,189 square microns at 63% before.
+
+Encoder bench blind to extra words
+----------------------------------
+
+With the pipelined encoder, a slip that let one more bit into the acceptance
+rule passed the whole logic bench with no failure, because every case of the
+bench is a word that should be placed or a few garbled words, and the extra
+words it placed were none of them. The encoder bench now also counts the
+words of all 32,768 that are placed and fails unless exactly 960 are.
+
+Circuit fault on a failing row
+------------------------------
+
+The circuit fault widens ring P's floor mirror in the transconductor ten
+times, which bends ring P's tuning curve at its low end. In a design run at
+tt_1v80_27c it took the model's SNDR from 52.3 to 42.1 dB, and the dc bench
+does not see it. Signoff counts a fault only where it turns a passing item
+into a failing one, and the SNDR row already fails at ff_1v98_85c (40.6 dB,
+set by the tuning third harmonic), so the catch cannot be counted. The fault
+stays in the configuration and in the pending list until the SNDR row passes
+at every corner.

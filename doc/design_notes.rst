@@ -476,7 +476,8 @@ Circuit fault on a failing row
 ------------------------------
 
 The circuit fault widens ring P's floor mirror in the transconductor ten
-times, which bends ring P's tuning curve at its low end. In a design run at
+times, so the two rings sit at different points of their tuning curves and
+their second harmonics no longer cancel in fP - fN. In a design run at
 tt_1v80_27c it took the model's SNDR from 52.3 to 42.1 dB, and the dc bench
 does not see it. Signoff counts a fault only where it turns a passing item
 into a failing one, and the SNDR row already fails at ff_1v98_85c (40.6 dB,

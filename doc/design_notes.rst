@@ -478,8 +478,7 @@ Circuit fault on a failing row
 The circuit fault widens ring P's floor mirror in the transconductor ten
 times, so the two rings sit at different points of their tuning curves and
 their second harmonics no longer cancel in fP - fN. In a design run at
-tt_1v80_27c it took the model's SNDR from 52.3 to 42.1 dB, and the dc bench
-does not see it. Signoff counts a fault only where it turns a passing item
+tt_1v80_27c it took the model's SNDR from 52.3 to 42.1 dB. Signoff counts a fault only where it turns a passing item
 into a failing one, and the SNDR row already fails at ff_1v98_85c (40.6 dB,
 set by the tuning third harmonic), so the catch cannot be counted. The fault
 stays in the configuration and in the pending list until the SNDR row passes

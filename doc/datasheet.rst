@@ -146,10 +146,12 @@ figure there. The source column tells what was simulated. "extracted ring"
 means the drawn ring's extracted netlist (capacitance only) with the
 transconductor, samplers and counters on their schematics, "model" the
 real-number model on the knots and noise estimates that the same bench
-measured on that netlist at that corner, "logic in Icarus" the RTL, and
+measured on that netlist at that corner, "schematic" the counter and sampler
+on their schematics with stand-in taps, "logic in Icarus" the RTL, and
 "stock flow" the routed logic. A row of the drawn ring alone is marked
-"ring alone". The mismatch rows hold every one of 8 fixed-seed samples at
-tt_1v80_27c.
+"ring alone". The logic and flow rows run once, in the last column, and the
+flow times its own slow and fast libraries. The mismatch rows hold every one
+of 8 fixed-seed samples at tt_1v80_27c.
 
 @TABLE@
 
@@ -161,7 +163,7 @@ Signal to noise and distortion
 
 SNDR is measured on the real-number model (model/catro_model.sv) in Icarus,
 for a coherent 0.996 MHz input at -6 dBFS over 8192 samples, with a Hann
-window and the band from DC to 5 MHz. The model integrates each ring's phase
+window, over the band up to 5 MHz with the DC bins left out. The model integrates each ring's phase
 from a cubic through its corner's nine knots, samples the ideal tap code on
 CLK and passes it through the logic's own encoder and phase join. Two noise
 sources are added. Both are estimates from .noise at one operating point,

@@ -139,7 +139,9 @@ of the dc bench at each corner.
 Performance
 -----------
 
-@RUN@
+The table was written by tools/results.py from spec/values.csv of the CI run of
+commit d017886 (bash .ci/run in a clean clone with an empty HOME, 4560 s of
+signoff wall time on 8 cores).
 
 Every row of the specification is listed at each corner with its worst
 figure there. The source column tells what was simulated. "extracted ring"
@@ -153,7 +155,219 @@ on their schematics with stand-in taps, "logic in Icarus" the RTL, and
 flow times its own slow and fast libraries. The mismatch rows hold every one
 of 8 fixed-seed samples at tt_1v80_27c.
 
-@TABLE@
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Source
+     - ss_1v62_m40c
+     - tt_1v80_27c
+     - ff_1v98_85c
+     - one run
+   * - Ring P frequency span between full-scale inputs
+     - at least 200 MHz
+     - extracted ring
+     - 211.3
+     - 312.2
+     - 372.2
+     - 
+   * - Ring N frequency span between full-scale inputs
+     - at least 200 MHz
+     - extracted ring
+     - 211.3
+     - 312.2
+     - 372.2
+     - 
+   * - Ring P lowest frequency over the full-scale range
+     - at least 60 MHz
+     - extracted ring
+     - 66.01
+     - 74.65
+     - 67.72
+     - 
+   * - Ring N lowest frequency over the full-scale range
+     - at least 60 MHz
+     - extracted ring
+     - 66.01
+     - 74.65
+     - 67.72
+     - 
+   * - Ring P span, stretch goal (stretch)
+     - at least 280 MHz
+     - extracted ring
+     - 211.3
+     - 312.2
+     - 372.2
+     - 
+   * - Ring N span, stretch goal (stretch)
+     - at least 280 MHz
+     - extracted ring
+     - 211.3
+     - 312.2
+     - 372.2
+     - 
+   * - Encoded phase against the ring's own tap crossings, every sample, mismatch run
+     - at most 2 LSB
+     - extracted ring
+     - 
+     - 2
+     - 
+     - 
+   * - SNDR over 5 MHz, 1 MHz input at -6 dBFS (model)
+     - at least 46 dB
+     - model
+     - 53.46
+     - 52.27
+     - 40.64
+     - 
+   * - SNDR at typical, stretch goal (model) (stretch)
+     - at least 54 dB
+     - model
+     - 
+     - 52.27
+     - 
+     - 
+   * - Mean code over 32 samples, model against transistors, at each of five DC levels
+     - at most 1 LSB
+     - extracted ring
+     - 0.09375
+     - 0.125
+     - 0.2188
+     - 
+   * - Each ring's output code against its own tap crossings, every sample (transistors)
+     - at most 4 LSB
+     - extracted ring
+     - 2
+     - 2
+     - 2
+     - 
+   * - Samples flagged as garbled by the encoder (transistors)
+     - at most 0
+     - extracted ring
+     - 0
+     - 0
+     - 0
+     - 
+   * - Supply current of transconductor, rings, buffers, samplers and counters
+     - at most 1.5 mA
+     - extracted ring
+     - 
+     - 1.274
+     - 
+     - 
+   * - Each ring's output code against its own tap crossings under a sine input (transistors)
+     - at most 4 LSB
+     - extracted ring
+     - 
+     - 2
+     - 
+     - 
+   * - Both rings oscillating after the supply ramp, from no initial condition
+     - at most 100 ns
+     - extracted ring
+     - 54.19
+     - 49.39
+     - 49.46
+     - 
+   * - Test-mode word over a 128-clock window against the edges counted in the same transient
+     - at most 1
+     - extracted ring
+     - 0
+     - 0
+     - 0
+     - 
+   * - Self-checking logic bench around the model, with the encoder cases
+     - at most 0
+     - logic in Icarus
+     - 
+     - 
+     - 
+     - 0
+   * - Outputs unknown after reset in Icarus
+     - at most 0
+     - logic in Icarus
+     - 
+     - 
+     - 
+     - 0
+   * - Routing violations after the stock OpenROAD flow
+     - at most 0
+     - stock flow
+     - 
+     - 
+     - 
+     - 0
+   * - Setup slack at the slow corner with a 5% derate
+     - at least 0 ns
+     - stock flow
+     - 
+     - 
+     - 
+     - 0.1504
+   * - Hold slack at the slow corner with a 5% derate
+     - at least 0 ns
+     - stock flow
+     - 
+     - 
+     - 
+     - 0.2053
+   * - Setup slack at the fast corner with a 5% derate
+     - at least 0 ns
+     - stock flow
+     - 
+     - 
+     - 
+     - 3.367
+   * - Hold slack at the fast corner with a 5% derate
+     - at least 0 ns
+     - stock flow
+     - 
+     - 
+     - 
+     - 0.1122
+   * - Stale window of the sampled Gray count after the rising crossing of T0, fastest ring of the corner
+     - at least 0, at most 6 LSB
+     - schematic
+     - 1.058
+     - 1.024
+     - 0.7547
+     - 
+   * - Delay of the sampled flag after the rising crossing of T5, fastest ring of the corner
+     - at least -1, at most 6 LSB
+     - schematic
+     - 0.1699
+     - 0.2927
+     - 0.2784
+     - 
+   * - Third harmonic of the differential tuning at -6 dBFS, from the knots (transistors)
+     - at most -52 dBc
+     - extracted ring
+     - -57.08
+     - -54.36
+     - -40.75
+     - 
+   * - Fifth harmonic of the differential tuning at -6 dBFS, from the knots (transistors)
+     - at most -52 dBc
+     - extracted ring
+     - -85.97
+     - -72.77
+     - -114.6
+     - 
+   * - Slow ring at +0.4 V in every mismatch sample
+     - at least 60 MHz
+     - extracted ring
+     - 
+     - 68.23
+     - 
+     -
+   * - Drawn ring alone oscillating after the supply ramp, from no initial condition, at a bench starving current no higher than the least that the transconductor delivers at that corner
+     - at most 100 ns
+     - ring alone
+     - 77.96
+     - 66.95
+     - 53.07
+     -
 
 Rows that are not met stand in the project's pending list with their figures
 and reasons, and are listed under Limitations below.
@@ -215,7 +429,55 @@ dB with the noise draw.
 
 .. image:: spectrum.png
 
-@MISMATCH@
+.. list-table:: Model on each mismatch sample's own knots at tt_1v80_27c
+   :header-rows: 1
+
+   * - Sample
+     - SNDR (dB)
+     - Second harmonic (dBc)
+     - Third harmonic (dBc)
+   * - 1
+     - 49.50
+     - -53.6
+     - -52.9
+   * - 2
+     - 51.49
+     - -75.0
+     - -52.8
+   * - 3
+     - 52.42
+     - -66.2
+     - -54.4
+   * - 4
+     - 51.34
+     - -58.6
+     - -53.7
+   * - 5
+     - 52.62
+     - -67.4
+     - -54.5
+   * - 6
+     - 53.14
+     - -66.1
+     - -55.2
+   * - 7
+     - 50.97
+     - -63.5
+     - -52.4
+   * - 8
+     - 51.55
+     - -62.9
+     - -53.4
+
+``make mismatch-sndr`` runs the model bench on both rings' own knots from
+each of the 8 fixed-seed mismatch samples at tt_1v80_27c, with each sample's
+own noise estimates. The table above is from that target on commit 0cc1b1d,
+whose logic gave DOUT one clock earlier than the present logic and the same
+codes otherwise, which does not change a spectrum. Every sample meets the
+46 dB SNDR row, the worst being sample 1 at 49.50 dB. The second harmonic
+misses its -56 dBc budget line in sample 1 (-53.6 dBc), where mismatch
+between the rings leaves the even order uncancelled, and meets it in the
+other seven.
 
 Test-mode words
 ---------------
@@ -244,17 +506,17 @@ on the routed netlist at ss and ff at -40 C and 100 C with a 5% derate.
    * - Figure
      - Value
    * - Routing violations
-     - @ROUTE@
+     - 0
    * - Setup and hold slack, ss at 1.60 V (ns)
-     - @SETUP_SLOW@ and @HOLD_SLOW@
+     - 0.150 and 0.205
    * - Setup and hold slack, ff at 1.95 V (ns)
-     - @SETUP_FAST@ and @HOLD_FAST@
+     - 3.367 and 0.112
    * - Core area (square microns)
-     - @AREA@
+     - 47,646
    * - Standard cells
-     - @CELLS@
+     - 2,752
    * - Utilisation
-     - @UTIL@ %
+     - 54.1 %
 
 The slow and fast slacks are the worst of each library at -40 C and 100 C.
 The logic is pipelined so that the ones count ahead of each even front is
@@ -281,8 +543,9 @@ transconductor, samplers, counters and logic are not drawn.
 Limitations
 -----------
 
-Three rows of the specification are not met, and each stands in the
-project's pending list with its figure.
+Two rows of the specification are not met, and each stands in the
+project's pending list with its figure. Two stretch rows, which gate
+nothing, are missed as well.
 
 .. list-table::
    :header-rows: 1
@@ -300,6 +563,10 @@ project's pending list with its figure.
    * - SNDR at typical, stretch goal of 54 dB
      - 52.27 dB
      - transconductor noise and the third harmonic at tt
+   * - Ring span, stretch goal of 280 MHz
+     - 211.3 MHz at ss_1v62_m40c (312.2 at tt, 372.2 at ff)
+     - the ring's gain is lowest at ss, and a wider current range would take
+       ff past 453 MHz
 
 The attempts on the ring and the transconductor are recorded in the design
 notes. Reaching -52 dBc at ff would need the ff current span to be about 0.6

@@ -28,16 +28,47 @@ counters on their schematics. signoff marks these rows "on the schematic"
 because of those blocks, and the Source column says what was simulated. SNDR
 comes from the real-number model on the knots and noise estimates that its
 bench measured on that netlist at each corner. Each row gives its worst figure
-over the corners, where it was found and its margin to the limit. @RUN@ Rows
-not met stand in signoff/pending, and the datasheet (doc/datasheet.rst) gives
-every row at every corner.
+over the corners, where it was found and its margin to the limit. The table was
+written by tools/results.py from spec/table.md of the CI run of commit d017886
+(bash .ci/run in a clean clone with an empty HOME, 4560 s of signoff wall time
+on 8 cores). Rows not met stand in signoff/pending, and the datasheet
+(doc/datasheet.rst) gives every row at every corner.
 
-@TABLE@
+| Row | Limit | Worst | Unit | Where | Source | Margin | Status |
+|---|---|---|---|---|---|---|---|
+| Ring P frequency span between full-scale inputs | at least 200 | 211.26 | MHz | ss_1v62_m40c | extracted ring | +11.3 MHz (+6%) | met on the schematic |
+| Ring N frequency span between full-scale inputs | at least 200 | 211.26 | MHz | ss_1v62_m40c | extracted ring | +11.3 MHz (+6%) | met on the schematic |
+| Ring P lowest frequency over the full-scale range | at least 60 | 66.01 | MHz | ss_1v62_m40c | extracted ring | +6.01 MHz (+10%) | met on the schematic |
+| Ring N lowest frequency over the full-scale range | at least 60 | 66.01 | MHz | ss_1v62_m40c | extracted ring | +6.01 MHz (+10%) | met on the schematic |
+| Ring P span, stretch goal | at least 280 | 211.26 | MHz | ss_1v62_m40c | extracted ring | -68.7 MHz (-25%) | missed on the schematic (stretch) |
+| Ring N span, stretch goal | at least 280 | 211.26 | MHz | ss_1v62_m40c | extracted ring | -68.7 MHz (-25%) | missed on the schematic (stretch) |
+| Encoded phase against the ring's own tap crossings, every sample, mismatch run | at most 2 | 2 | LSB | tt_1v80_27c vdiff=0.4 sample 1 | extracted ring | +0 LSB (+0%) | met on the schematic |
+| SNDR over 5 MHz, 1 MHz input at -6 dBFS (model) | at least 46 | 40.641 | dB | ff_1v98_85c | model | -5.36 dB (-12%) | missed on the schematic |
+| SNDR at typical, stretch goal (model) | at least 54 | 52.267 | dB | tt_1v80_27c | model | -1.73 dB (-3%) | missed on the schematic (stretch) |
+| Mean code over 32 samples, model against transistors, at each of five DC levels | at most 1 | 0.21875 | LSB | ff_1v98_85c | extracted ring | +0.781 LSB (+78%) | met on the schematic |
+| Each ring's output code against its own tap crossings, every sample (transistors) | at most 4 | 2 | LSB | tt_1v80_27c | extracted ring | +2 LSB (+50%) | met on the schematic |
+| Samples flagged as garbled by the encoder (transistors) | at most 0 | 0 |  | tt_1v80_27c | extracted ring | +0 | met on the schematic |
+| Supply current of transconductor, rings, buffers, samplers and counters | at most 1.5 | 1.2742 | mA | tt_1v80_27c | extracted ring | +0.226 mA (+15%) | met on the schematic |
+| Each ring's output code against its own tap crossings under a sine input (transistors) | at most 4 | 2 | LSB | tt_1v80_27c | extracted ring | +2 LSB (+50%) | met on the schematic |
+| Both rings oscillating after the supply ramp, from no initial condition | at most 100 | 54.189 | ns | ss_1v62_m40c | extracted ring | +45.8 ns (+46%) | met on the schematic |
+| Test-mode word over a 128-clock window against the edges counted in the same transient | at most 1 | 0 |  | tt_1v80_27c | extracted ring | +1 (+100%) | met on the schematic |
+| Self-checking logic bench around the model, with the encoder cases | at most 0 | 0 |  | one run | logic in Icarus | +0 | met |
+| Outputs unknown after reset in Icarus | at most 0 | 0 |  | one run | logic in Icarus | +0 | met |
+| Routing violations after the stock OpenROAD flow | at most 0 | 0 |  | one run | stock flow | +0 | met |
+| Setup slack at the slow corner with a 5% derate | at least 0 | 0.1504 | ns | one run | stock flow | +0.15 ns | met |
+| Hold slack at the slow corner with a 5% derate | at least 0 | 0.2053 | ns | one run | stock flow | +0.205 ns | met |
+| Setup slack at the fast corner with a 5% derate | at least 0 | 3.3669 | ns | one run | stock flow | +3.37 ns | met |
+| Hold slack at the fast corner with a 5% derate | at least 0 | 0.1122 | ns | one run | stock flow | +0.112 ns | met |
+| Stale window of the sampled Gray count after the rising crossing of T0, fastest ring of the corner | at least 0, at most 6 | 0.75465 | LSB | ff_1v98_85c | schematic | +0.755 LSB | met on the schematic |
+| Delay of the sampled flag after the rising crossing of T5, fastest ring of the corner | at least -1, at most 6 | 0.16989 | LSB | ss_1v62_m40c | schematic | +1.17 LSB (+117%) | met on the schematic |
+| Third harmonic of the differential tuning at -6 dBFS, from the knots (transistors) | at most -52 | -40.752 | dBc | ff_1v98_85c | extracted ring | -11.2 dBc (-22%) | missed on the schematic |
+| Fifth harmonic of the differential tuning at -6 dBFS, from the knots (transistors) | at most -52 | -72.766 | dBc | tt_1v80_27c | extracted ring | +20.8 dBc (+40%) | met on the schematic |
+| Slow ring at +0.4 V in every mismatch sample | at least 60 | 68.226 | MHz | tt_1v80_27c vdiff=0.4 sample 6 | extracted ring | +8.23 MHz (+14%) | met on the schematic |
+| Drawn ring alone oscillating after the supply ramp, from no initial condition, at a bench starving current no higher than the least that the transconductor delivers at that corner | at most 100 | 77.964 | ns | ss_1v62_m40c | ring alone | +22 ns (+22%) | met |
 
-The drawn ring alone (signoff/ring.toml) passes DRC in the kit's KLayout deck
-and Magic's full rules, matches its schematic in LVS, and starts from a supply
-ramp within @RING_START@ ns at the least current that the transconductor
-delivers at each corner.
+The last row is the drawn ring alone (signoff/ring.toml), which also passes
+DRC in the kit's KLayout deck and Magic's full rules and matches its
+schematic in LVS.
 
 ![SNDR against input level at tt_1v80_27c (model)](doc/sndr_level.png)
 
@@ -58,7 +89,7 @@ all of the set-up:
 
 | command | what it does |
 |---|---|
-| `make sim` | installs the Python packages, draws the ring, runs the whole converter at tt_1v80_27c under a 5 MHz sine (@SINE_CPU@ s of CPU in the run named above) and prints each sample's DOUT and both rings' codes |
+| `make sim` | installs the Python packages, draws the ring, runs the whole converter at tt_1v80_27c under a 5 MHz sine (1053 s of CPU in the run named above) and prints each sample's DOUT and both rings' codes |
 | `make test` | installs the Python packages, runs the unit tests, builds the logic and the ring's layout, then `signoff run` on every configuration in signoff/ (about an hour on 8 cores) |
 
 `signoff` is the project's sign-off tool. Its last line is the verdict, and

@@ -583,4 +583,6 @@ pending list. In a design run at tt_1v80_27c it took the SNDR from 52.3 to
 42.1 dB.
 
 The plots were written by tools/plots.py from the run named above, and the
-tables by tools/results.py from its spec/values.csv.
+corner table by tools/results.py from its spec/values.csv. The model and
+flow figures were copied from the logs of the model and flow benches of the
+same run.

@@ -4,9 +4,9 @@ Usage: python3 tools/results.py build/signoff/catro/spec/table.md [signoff/catro
        python3 tools/results.py --corners signoff/catro.toml build/signoff/catro/spec/values.csv [SOURCE]
 
 The first prints signoff's table with each row's margin, and with the
-configuration also its source, the second an RST
-table of every row's worst figure at each corner with where it comes from,
-which SOURCE names for every row when it is given.
+configuration also each row's source. The second prints an RST table of every
+row's worst figure at each corner with its source. SOURCE, when given, names
+the source of every row.
 """
 
 import csv
@@ -79,10 +79,10 @@ def table(rows, config_rows=None, source=None):
         if config_rows is not None:
             if row["Row"] not in by_about:
                 raise TableError(f"row '{row['Row']}' is not in the configuration")
-            bench = by_about[row["Row"]]["figure"].split(".")[0]
-            if bench in ONE_RUN and where:
-                cells[-1] = "one run"
-            cells.append(source or SOURCES.get(bench, TRANSISTORS))
+            config_row = by_about[row["Row"]]
+            if bench_of(config_row) in ONE_RUN and where:
+                cells[-1] = ONE_RUN_COLUMN
+            cells.append(source or source_of(config_row))
         cells += [format_margin(margin(row["Limit"], row["Worst"]), row["Unit"]), row["Status"]]
         out.append("| " + " | ".join(cells) + " |")
     return "\n".join(out)
@@ -102,6 +102,14 @@ TRANSISTORS = "extracted ring"
 # benches that run once, which signoff files under the typical corner
 ONE_RUN = ("logic", "flow")
 ONE_RUN_COLUMN = "one run"
+
+
+def bench_of(row):
+    return row["figure"].split(".")[0]
+
+
+def source_of(row):
+    return SOURCES.get(bench_of(row), TRANSISTORS)
 
 
 def read_rows_of(config):
@@ -138,7 +146,7 @@ def corner_table(rows, text, source=None):
         if record["row"] not in rows:
             raise TableError(f"row {record['row']} is not in the configuration")
         corner = next((corner for corner in CORNERS if record["where"].startswith(corner)), None)
-        if corner and rows[record["row"]]["figure"].split(".")[0] in ONE_RUN:
+        if corner and bench_of(rows[record["row"]]) in ONE_RUN:
             corner = ONE_RUN_COLUMN
         if corner is None:
             raise TableError(f"row {record['row']}: unknown place {record['where']}")
@@ -153,14 +161,13 @@ def corner_table(rows, text, source=None):
         limit = ", ".join(f"{'at least' if key == 'min' else 'at most'} {row[key]:g}"
                           for key in ("min", "max") if key in row)
         unit = row.get("unit", "")
-        bench = row["figure"].split(".")[0]
         cells = []
         for corner in CORNERS + (ONE_RUN_COLUMN,):
             values = found.get(name, {}).get(corner)
             cells.append(f"{worst(values, row):.4g}" if values else "")
         stretch = " (stretch)" if row.get("stretch") else ""
         out += [f"   * - {row.get('about', name)}{stretch}", f"     - {limit} {unit}".rstrip(),
-                f"     - {source or SOURCES.get(bench, TRANSISTORS)}"] + [f"     - {cell}" for cell in cells]
+                f"     - {source or source_of(row)}"] + [f"     - {cell}" for cell in cells]
     return "\n".join(out)
 
 

@@ -7,7 +7,12 @@ After the first cut, the plan's changes (tuning linearity, the ring's own
 configuration, the bench budget) were reviewed again by a reviewer who had no
 part in them and was given the specification, the plan, the ring's locked
 limits and the first cut's knots and CPU times (findings 9 to 13). The first
-cut's own knots gave the last finding. Each finding below was shown with a
+cut's own knots gave finding 14. After the first whole run on the drawn ring
+(commit d017886), the rewritten tuning-linearity plan was reviewed by one
+reviewer who had no part in it and was given the specification, the plan, this
+record, the transconductor and ring netlists, the ring-alone curves and the
+run's knots (findings 15 to 19). Findings 20 and 21 come from reading the
+converter's own runs and benches (commit 2966823). Each finding below was shown with a
 concrete failing case. The table gives the case, its severity,
 the fix that the design carries, and the test or run that covers it.
 
@@ -160,3 +165,80 @@ the fix that the design carries, and the test or run that covers it.
      - A faster ring with each corner's current range on the straight part
        of its own curve (see the design notes).
      - tuning_hd3 and tuning_hd5 rows of dc at every corner.
+   * - 15
+     - The composition of ring and transconductor assumed a linear pair. The
+       pair compresses by itself to -49.8 dBc at ff_1v98_85c, with the same
+       sign as the ring's curvature there, so the candidate centre and slope
+       (c = 93 uA, k = 0.7) gives -45.7 dBc instead of -53.5, and no centre
+       or slope that keeps span, top and bottom does better than about
+       -48 dBc.
+     - serious
+     - The composition keeps the pair's measured shape. The pair must
+       compress less at ff, and the ff ring-current slope must fall 20 to
+       40% against ss's.
+     - tuning_hd3 and the model's sndr at every corner, and the composed
+       figures of every attempt in the design notes (Straight tuning at the
+       fast corner).
+   * - 16
+     - A linear transconductor removes the cancellation that tt and ss rely
+       on. At today's centre and slope tt would fall from -54.4 to
+       -48.2 dBc, about a decibel from the SNDR row.
+     - serious
+     - The pair keeps about today's compression at tt and ss and loses it
+       at ff.
+     - tuning_hd3 at tt and ss, and sndr_stretch at tt.
+   * - 17
+     - A branch keyed to the supply or the temperature does not find the
+       fast corner. At fast silicon, 1.62 V and 85 C the pair is as curved
+       as at ff while such a branch is off, and the bottom falls to 37 to
+       56 MHz. On slow silicon at 1.98 V a swing cut sized for ff takes the
+       ss span to 130 to 160 MHz.
+     - serious
+     - The element acts on the cause, low poly resistance against fixed
+       tails, with tails that follow the degeneration's res_high_po. Every
+       attempt is composed at ff_1v62_85c, ss_1v98_m40c and the ss low-RC
+       crossing as well as the three corners.
+     - The composed figures of every attempt at those six cases, and
+       ``make crossings`` on the chosen design (doc/crossings.rst).
+   * - 18
+     - A larger degeneration that cuts the ff swing to k = 0.6 raises the
+       transconductor's input-referred noise at ff from 169 to about
+       280 uV (-54.1 dB at -6 dBFS), onto the thermal budget line.
+     - moderate
+     - Every attempt carries the input-referred noise beside its harmonic.
+     - The model bench's noise estimate and sndr at every corner.
+   * - 19
+     - The supply sensitivity was to be recorded at zero input only. A
+       common change of the floor current moves the output at full scale
+       through the rings' curvature (about 0.5 LSB for 1 uA at tt with
+       +400 mV), and a branch that diverts signal current with the supply
+       moves the gain. Neither shows at zero input.
+     - moderate
+     - The code's shift with the supply is recorded at zero and at both
+       full-scale inputs, at each corner and on the mismatch samples.
+     - ``make supply`` and its recorded result in the datasheet.
+   * - 20
+     - The converter resolved about 15 of the 30 phases. In every dc and
+       sine run 80 to 100% of the encoded phases were even, because the
+       buffered taps' crossings came in pairs (36 and 162 ps apart in turn
+       at tt, 59 and 252 ps at ss), each falling tap about 0.6 LSB late,
+       with the flops' setup for a rising and a falling D on top. On a
+       straight tuning this costs 3 to 6 dB of the quantization limit, and
+       neither the model nor the phase_error reference could show it.
+     - serious
+     - The tap buffers are sized so that rising and falling taps reach the
+       flops' aperture together at every corner. The offset is measured at
+       the fastest ring of each corner, held by a row and given to the
+       model.
+     - The aperture_offset row of the model bench at every corner, and the
+       share of odd phases printed by dc and sine.
+   * - 21
+     - A 15-stage ring can settle in its third mode, at three times the
+       frequency, and both start-up benches took any steady period as a
+       start.
+     - moderate
+     - Both start-up benches print the ring's mode from its steady
+       oscillation (the delay from T0 to T2 against the period) and hold
+       it to the fundamental.
+     - The start-up mode rows of both configurations at every corner, and a
+       third-mode waveform whose figure fails that row in the unit tests.

@@ -98,6 +98,13 @@ def phase_error(samples):
     return max(circular_error(sample["phase"], sample["phase_ref"]) for sample in samples)
 
 
+def odd_phase_share(samples):
+    """Share of samples whose encoded phase is odd, about half when all 30 phases are reached."""
+    if not samples:
+        raise WaveError("no samples for the share of odd phases")
+    return sum(sample["phase"] % 2 for sample in samples) / len(samples)
+
+
 def garbled_count(samples):
     return sum(sample["garbled"] for sample in samples)
 

@@ -6,7 +6,7 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 
 from .icarus import build, simulate_model
-from .converter import code_error, core_names, garbled_count, mean_current_ma, ring_samples
+from .converter import code_error, core_names, garbled_count, mean_current_ma, odd_phase_share, ring_samples
 from .report import environment, figure, run
 from .tuning import differential, harmonics, write_knots
 from .waves import WaveError, crossings, read_table
@@ -187,6 +187,7 @@ def main():
     # the model on this corner's own knots, over as many samples as the transistors
     image = build(folder)
 
+    every = []
     for vdiff in LEVELS:
         name = level_name(vdiff)
         table = core_names(read_table(os.path.join(folder, f"{name}.txt")))
@@ -197,6 +198,7 @@ def main():
             if len(samples) < SAMPLES:
                 raise WaveError(f"{name} ring {ring}: {len(samples)} samples, the mean code needs {SAMPLES}")
             samples = samples[:SAMPLES]
+            every += samples
             figure("code_error_lsb", code_error(samples))
             means[ring] = sum(s["advance"] for s in samples) / len(samples)
             print(f"{name} ring {ring}: {len(samples)} samples, mean code {means[ring]:.2f} LSB")
@@ -204,11 +206,15 @@ def main():
         figure("garbled_samples", garbled)
         figure("idd_ma", mean_current_ma(table, SETTLE))
 
+        # no aperture offset here: the codes of a run sum to its phase advance, so
+        # the offset moves the mean over 32 samples by at most 1/16 LSB against a
+        # 1 LSB limit, and measuring it would add two runs to this bench
         codes = simulate_model(image, os.path.join(folder, "knots.txt"), os.path.join(folder, f"model_{name}.txt"),
                                samples=SAMPLES, settle=MODEL_SETTLE, offset=f"{vdiff:.4f}", amplitude=0)
         model_mean = float(codes.mean())
         print(f"{name}: mean code {means['p'] - means['n']:.3f} LSB on transistors, {model_mean:.3f} LSB on the model")
         figure("model_error_lsb", abs(model_mean - (means["p"] - means["n"])))
+    figure("odd_phase_share", odd_phase_share(every))
 
 
 if __name__ == "__main__":

@@ -1,9 +1,9 @@
-"""Tuning knots and noise estimates at one corner, then SNDR of the real-number model (signoff command bench)."""
+"""Tuning knots, noise estimates and aperture offset at one corner, then SNDR of the real-number model (signoff command bench)."""
 
 import os
 from concurrent.futures import ThreadPoolExecutor
 
-from . import noise
+from . import aperture, noise
 from .dc import KNOTS, ROOT, kit_cells, knot_deck, knot_frequencies, simulate
 from .converter import core_names
 from .icarus import build, simulate_model
@@ -34,6 +34,7 @@ def main():
         staircase = pool.submit(simulate, folder, "knots", deck)
         transconductor = noise.transconductor(header, netlist, folder, vdd)
         stage = noise.ring_stage(header, netlist, folder, vdd, transconductor["ictl_ua"])
+        sampling = aperture.measure(folder, simulate, header, netlist, vdd)
         staircase.result()
 
     knots = knot_frequencies(core_names(read_table(os.path.join(folder, "staircase.txt"))), vdd)
@@ -55,12 +56,19 @@ def main():
     figure("degeneration_noise_uv", transconductor["degeneration_noise_uv"])
     figure("period_jitter_fs", stage["period_jitter_fs"])
 
+    print(f"aperture at {sampling['frequency_mhz']:.1f} MHz (ring P, +{aperture.FASTEST_INPUT:.1f} V): "
+          f"buffered taps {sampling['buffer_lsb']:+.3f} LSB, flop setup {sampling['setup_rise_ps']:.1f} ps "
+          f"for a rising D ({sampling['rise_ps']:.0f} ps) and {sampling['setup_fall_ps']:.1f} ps "
+          f"for a falling D ({sampling['fall_ps']:.0f} ps)")
+    figure("aperture_offset_lsb", sampling["offset_lsb"])
+
     cycles, frequency = coherent_frequency(TARGET_HZ, SAMPLES)
     image = build(folder)
     codes = simulate_model(image, knots_path, os.path.join(folder, "codes.txt"), samples=SAMPLES, settle=SETTLE,
                            amplitude=AMPLITUDE, frequency=f"{frequency:.6f}",
                            input_noise_uv=f"{transconductor['input_noise_uv']:.4f}",
-                           period_jitter_fs=f"{stage['period_jitter_fs']:.4f}", seed=SEED)
+                           period_jitter_fs=f"{stage['period_jitter_fs']:.4f}",
+                           aperture_offset_lsb=f"{sampling['offset_lsb']:.4f}", seed=SEED)
     after = os.times()
     figure("cpu_s", after.children_user + after.children_system - before.children_user - before.children_system)
 

@@ -39,6 +39,10 @@ module catro_model_rings #(
   real offset = 0.0;
   int  step_samples = 0;
 
+  // falling taps seen this many LSB after their place on the ring, measured
+  // on transistors
+  real aperture_offset_lsb = 0.0;
+
   // noise estimates
   real input_noise_uv = 0.0;
   real period_jitter_fs = 0.0;
@@ -104,6 +108,20 @@ module catro_model_rings #(
     return word;
   endfunction
 
+  // Tap events seen at a phase in ring periods. Even events are rising taps
+  // and odd ones falling taps, which arrive aperture_offset_lsb late.
+  function automatic longint seen_events(input real phase);
+    real    events;
+    longint last;
+    events = 30.0 * phase;
+    last = longint'($floor(events));
+    if (last[0] && events - last < aperture_offset_lsb)
+      return last - 1;
+    if (!last[0] && events - last >= 1.0 + aperture_offset_lsb)
+      return last + 1;
+    return last;
+  endfunction
+
   function automatic logic [2:0] gray(input longint count);
     logic [2:0] binary;
     binary = count[2:0];
@@ -158,6 +176,9 @@ module catro_model_rings #(
     void'($value$plusargs("frequency=%f", frequency));
     void'($value$plusargs("offset=%f", offset));
     void'($value$plusargs("step_samples=%d", step_samples));
+    void'($value$plusargs("aperture_offset_lsb=%f", aperture_offset_lsb));
+    if (aperture_offset_lsb <= -1.0 || aperture_offset_lsb >= 1.0)
+      $fatal(1, "model: an aperture offset of %f LSB would reorder the taps", aperture_offset_lsb);
     void'($value$plusargs("input_noise_uv=%f", input_noise_uv));
     void'($value$plusargs("period_jitter_fs=%f", period_jitter_fs));
     void'($value$plusargs("seed=%d", seed_input));
@@ -247,8 +268,8 @@ module catro_model_rings #(
   // samplers and the counters' sample flops
   always @(posedge clk) begin
     integrate($realtime);
-    events_p = longint'($floor(30.0 * phase_p));
-    events_n = longint'($floor(30.0 * phase_n));
+    events_p = seen_events(phase_p);
+    events_n = seen_events(phase_n);
     if (en != en_seen) begin
       en_seen = en;
       en_cycle_p = events_p / 30;

@@ -3,7 +3,7 @@ import re
 import numpy as np
 import pytest
 
-from catro import dc
+from catro import converter, dc
 from catro.waves import WaveError
 
 import synthetic
@@ -88,3 +88,10 @@ def test_knot_frequencies_reach_a_60_mhz_ring():
     slow = synthetic.VDD * (np.mod(61e6 * time + 0.37, 1.0) < 0.5)
     rows = dc.knot_frequencies({"time": time, "tap_p0": slow, "tap_n0": slow}, synthetic.VDD)
     assert all(row[1] == pytest.approx(61, rel=0.01) for row in rows)
+
+
+def test_odd_phase_share():
+    samples = [{"phase": phase} for phase in (0, 1, 2, 4, 29, 6, 8, 10)]
+    assert converter.odd_phase_share(samples) == pytest.approx(0.25)
+    with pytest.raises(WaveError, match="no samples"):
+        converter.odd_phase_share([])

@@ -483,3 +483,50 @@ into a failing one, and the SNDR row already fails at ff_1v98_85c (40.6 dB,
 set by the tuning third harmonic), so the catch cannot be counted. The fault
 stays in the configuration and in the pending list until the SNDR row passes
 at every corner.
+
+Rising and falling taps
+-----------------------
+
+Adjacent transitions of a ring alternate between a rising and a falling tap,
+and the first-cut tap buffers (first inverter p 0.42 um, n 0.42 um, second
+inverter p 0.84 um, n 0.42 um) let every falling tap land late. The first
+inverter's threshold sits below mid-supply and its rising output has only the
+narrow pfet, and the sampler flop needs a longer setup for a falling D than for
+a rising one. In the dc and sine runs 80 to 100% of the encoded phases were
+even, so pairs of phases merged.
+
+The model bench measures the offset at the fastest ring of its corner (ring P
+at +0.4 V, with the transconductor and the extracted ring). The buffered taps'
+mid-supply crossings are set against a uniform grid of T/30 from each rising
+crossing of T0, and a bisection of the D edge on a sampler flop behind its own
+clkbuf_4, with linear D ramps of the taps' measured 20 to 80% times, gives the
+setup for a rising and a falling D. The offset is the falling taps' mean
+displacement plus the falling setup less the rising one, in LSB of T/30. The
+figures below were taken with that measurement, run by hand through signoff
+on the drawn ring.
+
+=========================  ===========  ===========  ===========
+offset (LSB)               tt_1v80_27c  ss_1v62_m40c  ff_1v98_85c
+=========================  ===========  ===========  ===========
+first cut, buffers alone   +0.73        +0.76        +0.63       
+first cut, with the flops  +1.12        +1.22        +0.95       
+new buffers, alone         -0.09        -0.22        +0.00
+new buffers, with flops    +0.05        -0.18        +0.19
+=========================  ===========  ===========  ===========
+
+The second inverter now has a pfet of 0.42 um and an nfet of 0.84 um. Its
+gate load on the first inverter's output is unchanged and the first inverter
+is untouched, so the ring node sees the same load (ring P at +0.4 V and tt
+ran at 385 MHz against 388 MHz before, from the slightly taller drawn cell).
+The slow rise and fast fall of the tap (121 and 38 ps from 20 to 80% at tt)
+move each falling tap about 0.8 LSB earlier, which also covers the flop's
+longer setup for a falling D (57 against 46 ps at tt). A wider first-inverter
+pfet (0.63 um) overshot to -0.38 LSB at tt and slowed the ring to 377 MHz,
+which the span row at ss cannot spare. The second drivers keep their sizes,
+because they set the counter's clock path, and they load every tap alike.
+
+The row holds the offset within 0.3 LSB at every corner, which keeps every
+phase at least 0.7 LSB wide. The model samples its falling taps with the
+measured offset (``+aperture_offset_lsb``). The dc command runs its model
+without it, because the codes of a run sum to its phase advance and the mean
+over 32 samples moves by at most 1/16 LSB.

@@ -508,8 +508,8 @@ on the drawn ring.
 =========================  ===========  ===========  ===========
 offset (LSB)               tt_1v80_27c  ss_1v62_m40c  ff_1v98_85c
 =========================  ===========  ===========  ===========
-first cut, buffers alone   +0.73        +0.76        +0.63       
-first cut, with the flops  +1.12        +1.22        +0.95       
+first cut, buffers alone   +0.73        +0.76        +0.63
+first cut, with the flops  +1.12        +1.22        +0.95
 new buffers, alone         -0.09        -0.22        +0.00
 new buffers, with flops    +0.05        -0.18        +0.19
 =========================  ===========  ===========  ===========

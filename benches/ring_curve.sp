@@ -40,7 +40,8 @@ set num_threads=1
 * the sweep runs down from the top current and sizes each window and step from the last period
 * step check at tt against a fixed 5 ps step timed over rises 10 to 14: 546.2, 370.3, 199.4 and
 * 73.2 MHz at 110, 60, 30 and 14 uA here, 550.1, 370.6, 198.7 and 73.1 MHz there
-compose currents values 110 105 100 95 90 85 80 75 70 65 60 55 50 45 40 35 30 25 20 18 16 14 12 10 8 6 4
+* 5 uA steps down to 30 uA and 2 uA below, where the ff curve bends
+compose currents values 170 165 160 155 150 145 140 135 130 125 120 115 110 105 100 95 90 85 80 75 70 65 60 55 50 45 40 35 30 28 26 24 22 20 18 16 14 12 10 8 6 4
 let period = 4n
 let last_current = 110
 let k = 0

@@ -483,3 +483,402 @@ into a failing one, and the SNDR row already fails at ff_1v98_85c (40.6 dB,
 set by the tuning third harmonic), so the catch cannot be counted. The fault
 stays in the configuration and in the pending list until the SNDR row passes
 at every corner.
+
+Straight tuning at the fast corner
+----------------------------------
+
+The third harmonic at ff_1v98_85c was worked on the composition before
+anything else: the ring's own curve from its curve bench, fed by a bench
+current, and the transconductor's currents at the nine knots from gm_dc.
+``tools/compose.py`` reads both run logs, takes each ring's frequency at its
+knot currents by the cubic of catro/tuning.py (ring P at ICTL_P, ring N at
+ICTL_N, one ring cell), and prints the harmonics of fP - fN at 200 mV peak
+with each ring's span, the lowest and highest frequency and the least
+current. The curve bench now sweeps 170 to 30 uA in 5 uA steps and 28 to
+4 uA in 2 uA steps, because ff reaches 141 uA and its curve bends below
+30 uA. On the present transconductor the composition gives -54.4, -57.5 and
+-40.8 dBc at tt, ss and ff, against -54.4, -57.1 and -40.8 dBc from the
+knots of the signoff run. Each ring curve took 325 to 385 s of CPU, and a
+gm_dc run with its noise deck about 30 s.
+
+Every attempt below was composed at the three corners and, where noted, at
+ss_1v62_m40c with low resistors and capacitors, ff_1v62_85c and
+ss_1v98_m40c. The noise is the transconductor's input-referred noise over
+10 kHz to 5 MHz from the noise deck of the model bench. None of them was
+taken, so the transconductor is unchanged and the model bench was not run
+on any of them.
+
+.. list-table:: Attempts on the transconductor, composed with the extracted ring alone
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+   * - v0
+     - present transconductor
+   * - bL16, bL30
+     - res_high_po 0.69 x 16 (bL16) or 0.69 x 30 (bL30) between the load
+       diodes DP and DN, which diverts part of the differential current from
+       the diodes. The diodes' impedance rises when hot, so ff loses more of
+       its slope than ss.
+   * - bO16
+     - res_high_po 0.69 x 16 between ICTL_P and ICTL_N, across the rings'
+       bias diodes
+   * - aP8
+     - tails partly from a current that follows res_high_po: an nfet eight
+       times the IREF diode over res_high_po 0.69 x 16 (about 10 uA at tt),
+       mirrored 1:1 into a diode that drives tail sinks of 31/1 beside tail
+       sinks of 40/1 from IREF. The current is the PTAT voltage of the two
+       nfets over the resistor, so it is largest at ff.
+   * - C1, C2, C3
+     - aP8 with a diverter across the ring bias diodes and a lighter
+       degeneration to restore the ss slope: C1 tails 40/1 (PTAT) and 34/1,
+       0.69 x 24 across the outputs, degeneration 0.69 x 15; C2 50/1 and
+       28/1, 0.69 x 20, 0.69 x 13; C3 31/1 and 40/1, 0.69 x 30, 0.69 x 16
+
+.. list-table:: Composed figures (hd3 at -6 dBFS, span of each ring between full-scale inputs, least current of the two outputs)
+   :header-rows: 1
+
+   * - Attempt
+     - Case
+     - hd3 (dBc)
+     - Span (MHz)
+     - Lowest (MHz)
+     - Highest (MHz)
+     - Least current (uA)
+     - Noise (uV rms)
+   * - v0
+     - tt_1v80_27c
+     - -54.4
+     - 313
+     - 74
+     - 388
+     - 19.7
+     - 180.2
+   * - v0
+     - ss_1v62_m40c
+     - -57.5
+     - 211
+     - 66
+     - 277
+     - 16.0
+     - 193.6
+   * - v0
+     - ff_1v98_85c
+     - -40.8
+     - 374
+     - 67
+     - 442
+     - 28.5
+     - 169.1
+   * - v0
+     - ss_1v62_m40c_low_rc
+     - -63.9
+     - 254
+     - 33
+     - 287
+     - 7.5
+     - 153.1
+   * - v0
+     - ff_1v62_85c
+     - -56.8
+     - 353
+     - 64
+     - 416
+     - 18.0
+     - 164.7
+   * - v0
+     - ss_1v98_m40c
+     - -54.3
+     - 282
+     - 73
+     - 355
+     - 19.7
+     - 194.9
+   * - bL16
+     - tt_1v80_27c
+     - -52.8
+     - 156
+     - 184
+     - 339
+     - 45.8
+     - 282.9
+   * - bL16
+     - ss_1v62_m40c
+     - -54.9
+     - 118
+     - 132
+     - 250
+     - 37.3
+     - 278.7
+   * - bL16
+     - ff_1v98_85c
+     - -44.9
+     - 183
+     - 173
+     - 356
+     - 59.8
+     - 296.1
+   * - bL16
+     - ss_1v62_m40c_low_rc
+     - -47.1
+     - 121
+     - 131
+     - 252
+     - 36.9
+     - 246.5
+   * - bL16
+     - ff_1v62_85c
+     - -50.1
+     - 158
+     - 206
+     - 364
+     - 48.4
+     - 284.0
+   * - bL30
+     - tt_1v80_27c
+     - -55.6
+     - 200
+     - 155
+     - 354
+     - 38.4
+     - 234.8
+   * - bL30
+     - ss_1v62_m40c
+     - -57.9
+     - 146
+     - 114
+     - 259
+     - 30.8
+     - 239.0
+   * - bL30
+     - ff_1v98_85c
+     - -43.3
+     - 237
+     - 144
+     - 381
+     - 51.7
+     - 236.5
+   * - bO16
+     - tt_1v80_27c
+     - -60.8
+     - 214
+     - 144
+     - 358
+     - 35.9
+     - 181.7
+   * - bO16
+     - ss_1v62_m40c
+     - -61.0
+     - 151
+     - 110
+     - 261
+     - 29.4
+     - 194.7
+   * - bO16
+     - ff_1v98_85c
+     - -43.6
+     - 262
+     - 128
+     - 390
+     - 47.4
+     - 170.8
+   * - bO16
+     - ss_1v62_m40c_low_rc
+     - -49.4
+     - 163
+     - 102
+     - 265
+     - 26.9
+     - 154.3
+   * - bO16
+     - ff_1v62_85c
+     - -55.6
+     - 229
+     - 156
+     - 384
+     - 37.3
+     - 166.5
+   * - aP8
+     - tt_1v80_27c
+     - -52.2
+     - 306
+     - 94
+     - 399
+     - 24.0
+     - 184.8
+   * - aP8
+     - ss_1v62_m40c
+     - -57.7
+     - 212
+     - 66
+     - 277
+     - 15.9
+     - 192.6
+   * - aP8
+     - ff_1v98_85c
+     - -43.8
+     - 382
+     - 97
+     - 479
+     - 38.0
+     - 177.1
+   * - aP8
+     - ss_1v62_m40c_low_rc
+     - -56.7
+     - 249
+     - 46
+     - 294
+     - 10.6
+     - 157.0
+   * - aP8
+     - ff_1v62_85c
+     - -46.6
+     - 332
+     - 103
+     - 435
+     - 26.4
+     - 172.8
+   * - aP8
+     - ss_1v98_m40c
+     - -54.2
+     - 281
+     - 75
+     - 357
+     - 20.2
+     - 194.7
+   * - C1
+     - tt_1v80_27c
+     - -71.9
+     - 270
+     - 126
+     - 396
+     - 31.5
+     - 152.4
+   * - C1
+     - ss_1v62_m40c
+     - -54.5
+     - 192
+     - 82
+     - 275
+     - 20.8
+     - 157.1
+   * - C1
+     - ff_1v98_85c
+     - -42.9
+     - 344
+     - 133
+     - 477
+     - 48.6
+     - 147.4
+   * - C1
+     - ss_1v62_m40c_low_rc
+     - -49.4
+     - 202
+     - 87
+     - 289
+     - 22.1
+     - 130.0
+   * - C1
+     - ff_1v62_85c
+     - -55.4
+     - 275
+     - 157
+     - 432
+     - 37.7
+     - 144.0
+   * - C2
+     - tt_1v80_27c
+     - -62.0
+     - 275
+     - 131
+     - 406
+     - 32.7
+     - 139.4
+   * - C2
+     - ss_1v62_m40c
+     - -50.7
+     - 196
+     - 83
+     - 279
+     - 21.0
+     - 142.7
+   * - C2
+     - ff_1v98_85c
+     - -42.8
+     - 353
+     - 143
+     - 496
+     - 51.5
+     - 135.5
+   * - C3
+     - tt_1v80_27c
+     - -82.4
+     - 276
+     - 115
+     - 391
+     - 29.0
+     - 157.9
+   * - C3
+     - ss_1v62_m40c
+     - -57.3
+     - 195
+     - 78
+     - 273
+     - 19.6
+     - 164.0
+   * - C3
+     - ff_1v98_85c
+     - -42.5
+     - 346
+     - 118
+     - 464
+     - 44.5
+     - 152.0
+   * - C3
+     - ss_1v62_m40c_low_rc
+     - -50.4
+     - 208
+     - 78
+     - 286
+     - 19.5
+     - 134.5
+   * - C3
+     - ff_1v62_85c
+     - -56.9
+     - 288
+     - 138
+     - 426
+     - 33.7
+     - 148.3
+
+The diverter across the load diodes (bL16) moved the ratio of the ff slope
+to the ss slope from 1.12 to 0.88, the change that the fast corner needs,
+but it halved the slope at every corner and raised the noise to 279 to
+296 uV. Restoring the ss slope needs twice the pair's swing on the ss tails,
+which is more than the tails carry. Across the rings' bias diodes (bO16),
+which work in strong inversion, the ratio only fell to 1.02, at unchanged
+noise.
+
+Tails that follow res_high_po (aP8) lifted the ff centre from 85 to 98 uA and
+cut the ff compression, which took ff from -40.8 to -43.8 dBc, left ss
+unchanged and cost 37 uA of supply at tt. The ff slope rose from 140 to 148 uA/V,
+so the highest frequency reached 479 MHz, and ff_1v62_85c fell from -56.8 to
+-46.6 dBc, because the pair's compression cancels the ring's curvature there
+as at tt. The lighter degeneration of C1 to C3 cut the noise by 12 to
+23% at the three corners and made tt very straight, but the ss span fell to
+192 to 196 MHz and the ff top rose to 464 to 496 MHz.
+
+The ff third harmonic therefore still misses -52 dBc after three kinds of
+attempt (diverters at two places, tails that follow the resistor, and their
+combination). The best ff figure that held ss was -43.8 dBc (aP8), which
+misses the SNDR row as well. No element tried here lowers the ff slope
+without lowering the ss slope nearly as much: the resistor corners move the
+degeneration and any resistive diverter alike, and the only temperature
+lever, the load diodes' impedance, comes with a loss of signal that the ss
+tails cannot carry. A ring whose ff curve is straighter remains the
+alternative and was not tried.
+
+The ss crossing with low resistors and capacitors composes to a lowest
+frequency of 33 MHz with the present transconductor, which confirms the
+crossing failure recorded in the tuning linearity analysis. aP8 raised it to
+46 MHz and C1 and C3 to 87 and 78 MHz.

@@ -24,6 +24,21 @@ XPON ICTL_N DN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=8
 XPFLOOR FLOORP FLOORP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, near threshold at a few uA
 XRFLOOR FLOORP FLOORN VSS sky130_fd_pr__res_high_po w=0.35 l=20 $ softens the supply dependence
 XNFLOOR FLOORN FLOORN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as PFLOOR
-XPFP ICTL_P FLOORP VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 4.5 times the floor diode, about 11 uA at ff and 2.5 uA at tt
-XPFN ICTL_N FLOORP VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ as PFP
+XPFP ICTL_P FLOORP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3 times the floor diode, because the key below also lifts the ff centre and the ff top must stay under 450 MHz
+XPFN ICTL_N FLOORP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as PFP
+
+* fast-corner key
+* the floor copy less a fixed share of IREF, so only fast silicon at high supply leaves an excess in the key diode,
+* where the ring's own curve compresses like the pair
+XPKEY KEYZ FLOORP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 times the floor diode
+XNOFF KEYZ IREF VSS VSS sky130_fd_pr__nfet_01v8 w=10.5 l=1 ad=3.045 as=3.045 pd=21.58 ps=21.58 $ 5.8 uA from IREF, above the floor copy at tt, ss and ff at 1.62 V
+XNKEY KEYZ KEYZ VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes the excess
+
+* gain return pair
+* each device pulls its own load diode, so the keyed current takes back differential gain near zero input and
+* gives it back once the pair steers fully, which expands the tuning at ff against the compression of pair and ring
+XNAUXP DP DP SAUX VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, so it steers fully inside the input range
+XNAUXN DN DN SAUX VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as NAUXP
+XNAUXTP SAUX KEYZ VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one key diode each, drawn as two for symmetry
+XNAUXTN SAUX KEYZ VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as NAUXTP
 .ends catro_gm

@@ -929,3 +929,128 @@ The ss crossing with low resistors and capacitors composes to a lowest
 frequency of 33 MHz with the present transconductor, which confirms the
 crossing failure recorded in the tuning linearity analysis. aP8 raised it to
 46 MHz and C1 and C3 to 87 and 78 MHz.
+
+Gain return keyed to the fast corner
+------------------------------------
+
+The attempts above show that the ff third harmonic needs the tuning to expand
+at ff_1v98_85c alone, while tt, ss and ff_1v62_85c keep the pair's present
+compression against their expansive rings. The ring's dome moves up in
+current with the window in which its switches conduct together, about VDD
+less both thresholds. The floor branch (two diodes and a resistor across the
+supply) draws a current that follows the same quantity, so the floor copy is
+the key. Each attempt below was composed as before, on the extracted ring with
+the first-cut tap buffers, with the transconductor's noise from the noise deck
+of the model bench. The figures are hd3 at -6 dBFS in dBc, span, lowest and
+highest frequency in MHz.
+
+.. list-table:: Keyed attempts, composed
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result
+   * - d1, d2
+     - pfet in triode between the load diodes, gate at VSS (1.5/1 and
+       0.6/1), so it conducts with VDD less the pfet threshold
+     - ss untouched (211 MHz), ff slope 140 down to 102 uA/V, but ff stays
+       at -40.7 dBc: the diodes' voltage grows faster than their current,
+       so the diverter takes more at full scale and compresses.
+   * - d3 to d5
+     - d1 or 2.5/1 with three to four times the floor mirror, ff centre
+       106 to 121 uA
+     - ff -42.4 to -43.5 dBc with the top at 442 to 477 MHz. The pair and
+       the diverter still compress.
+   * - e1 to e6
+     - an nfet pair, each device diode-connected onto its own load diode,
+       its tail mirrored from the floor diode: it takes gain near zero and
+       returns it once it steers fully, so it expands
+     - e4 (tail 6 times the floor diode) gives ff -51.4 dBc, but tt falls
+       to -40.6 and ff_1v62_85c to -39.9 dBc, because the floor is not zero
+       there and those rings are already expansive.
+   * - f1, f2
+     - a third diode in the floor branch to sharpen the key
+     - the floor nearly vanishes at every corner (ff centre 75 uA), ff
+       -41.5 to -42.5 dBc.
+   * - k1 to k13
+     - the pair's tail from a rectified key: eight times the floor diode
+       less a fixed share of IREF, the excess into a diode. The floor mirror
+       shrinks to hold the ff top.
+     - tt, ss, ff_1v62_85c and ss_1v98_m40c unchanged to 0.1 dB. ff from
+       -48.1 (offset 10 uA) to -62.6 dBc (5 uA, floor mirror 1), with span
+       206 to 237 MHz and top 442 to 466 MHz. A wider return pair (20/0.5)
+       steered too sharply (-47.2 dBc), and degenerating it (k6) gave
+       -50.2 dBc.
+
+The chosen design is k11: key 8 times the floor diode against 5.8 uA from
+IREF (XNOFF 10.5/1), a return pair of 10/0.5 in weak inversion on a tail of
+twice the key diode, and floor mirrors of 3/1 instead of 4.5/1.
+
+.. list-table:: k11 composed at the six cases
+   :header-rows: 1
+
+   * - Case
+     - hd3 (dBc)
+     - Span (MHz)
+     - Lowest (MHz)
+     - Highest (MHz)
+     - Least current (uA)
+     - Noise (uV rms)
+   * - tt_1v80_27c
+     - -54.4
+     - 315
+     - 71
+     - 386
+     - 19.0
+     - 179.8
+   * - ss_1v62_m40c
+     - -57.5
+     - 211
+     - 66
+     - 277
+     - 16.0
+     - 193.6
+   * - ff_1v98_85c
+     - -55.2
+     - 219
+     - 228
+     - 447
+     - 74.6
+     - 299.3
+   * - ff_1v62_85c
+     - -57.8
+     - 354
+     - 61
+     - 415
+     - 17.4
+     - 164.3
+   * - ss_1v98_m40c
+     - -54.1
+     - 283
+     - 71
+     - 354
+     - 19.1
+     - 194.4
+   * - ss_1v62_m40c_low_rc
+     - -63.9
+     - 254
+     - 33
+     - 287
+     - 7.5
+     - 153.1
+
+The model bench at ff_1v98_85c on k11 with the resized tap buffers gave knots
+with a third harmonic of -54.2 dBc and a fifth of -74.9 dBc, an SNDR of
+50.1 dB (against 40.6 dB before), an aperture offset of +0.18 LSB and an
+input-referred noise of 298.7 uV. The span bench there gave 215.3 MHz, a
+lowest frequency of 226.4 MHz and a highest of 441.7 MHz, at a least current
+of 74.6 uA.
+
+The fast corner pays for its straightness in noise. Its slope is 61% of the
+former one, so every source after the load diodes (mirrors and the rings'
+bias diodes) is referred to the input through less gain, and the input
+noise at ff rises from 169 to 299 uV (-53.5 dB at -6 dBFS, on the thermal
+budget line). The zero-input frequency at ff rises to 346 MHz, above the
+plan's 200 to 260 MHz, because the key adds its current to both load diodes.
+The ss crossing with low resistors and capacitors is not helped (lowest
+33 MHz, still listed).

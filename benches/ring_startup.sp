@@ -32,12 +32,17 @@ XCD14 T14 0 sky130_fd_pr__cap_mim_m3_1 w=0.92 l=0.92
 XCTC TC 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCTF TF 0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 
-.save v(vdd) v(t0)
+.save v(vdd) v(t0) v(t2)
 
 .control
 set num_threads=1
 * 20 ps as in the converter's start-up bench, not yet checked against 5 ps on this ring
 tran 20p 150n
+
+* T0 and T2 for the oscillation mode, which the post script measures
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt v(t0) v(t2)
 
 * start_ns is the time from the end of the ramp (10 ns) to the first T0 rise through 90% of VDD
 * after which every period, at 90% rises and at 10% falls, is within 2% of the last

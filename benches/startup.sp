@@ -18,12 +18,17 @@ XRN VDD VSS ICTLN T_N0 T_N1 T_N2 T_N3 T_N4 T_N5 T_N6 T_N7 T_N8 T_N9 T_N10 T_N11 
 .include $ROOT/benches/tap_loads.inc
 .include $ROOT/benches/clock_loads.inc
 
-.save v(vdd) v(t_p0) v(t_n0)
+.save v(vdd) v(t_p0) v(t_p2) v(t_n0) v(t_n2)
 
 .control
 set num_threads=1
 * step check at ff: start_ns was 19.3 ns at 10 ps and 18.7 ns at 20 ps
 tran 20p 150n
+
+* T0 and T2 of each ring for the oscillation mode, which the post script measures
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt v(t_p0) v(t_p2) v(t_n0) v(t_n2)
 
 * start_ns is the time from the end of the ramp (10 ns) to the later ring's first T0 rise through 90% of VDD after which every period, at 90% rises and at 10% falls, is within 2% of the last
 let high = 0.9 * v(vdd)[length(v(vdd)) - 1]

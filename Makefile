@@ -6,7 +6,7 @@ PYTHON ?= python3
 # so six jobs keep the run inside 24 GB
 JOBS ?= 6
 
-.PHONY: all sim test unit deps crossings mismatch-sndr clean
+.PHONY: all sim test unit deps crossings mismatch-sndr supply clean
 
 all: rtl
 
@@ -38,3 +38,15 @@ clean:
 mismatch-sndr: rtl layout
 	$(SIGNOFF) sim -j 3 tools/mismatch_sndr.toml model --corner tt_1v80_27c --samples 8 --out build/mismatch-sndr
 	cat build/mismatch-sndr/spec/table.md
+
+# the output code against the supply at each corner and on the 8 mismatch
+# samples at typical, outside CI; every run is tabled, failed ones too
+SUPPLY_CORNERS := tt_1v80_27c ss_1v62_m40c ff_1v98_85c
+supply: rtl layout
+	status=0; \
+	for corner in $(SUPPLY_CORNERS); do \
+	  $(SIGNOFF) sim -j 1 tools/supply.toml supply --corner $$corner --out build/supply/$$corner || status=1; \
+	done; \
+	$(SIGNOFF) sim -j 1 tools/supply.toml supply --corner tt_1v80_27c --samples 8 --out build/supply/mismatch || status=1; \
+	$(PYTHON) tools/supply_table.py build/supply || status=1; \
+	exit $$status

@@ -10,7 +10,7 @@ from .waves import WaveError, crossings, read_table
 
 STAGES = 15
 RAMP = 10e-9
-PERIODS = 2
+PERIODS = 1
 START = re.compile(r"^start_ns = (\S+)\s*$", re.M)
 
 

@@ -104,24 +104,35 @@ def test_steady_part_only(tmp_path):
     assert startup.measure(tmp_path, synthetic.VDD)[""][2] > 2.5
 
 
-def known_answer():
+def known_answer(corner):
     crossings = {"t0": [], "t2": []}
-    with open(os.path.join(CASES, "three_waves_tt.txt")) as handle:
+    with open(os.path.join(CASES, f"three_waves_{corner}.txt")) as handle:
         for line in handle:
             if not line.startswith("#"):
                 name, value = line.split()
                 crossings[name].append(float(value) * 1e-9)
-    return crossings
+    return crossings["t0"], crossings["t2"]
 
 
-def test_three_wave_start_of_the_drawn_ring():
-    """Started with three waves, the drawn ring at tt leaves the third mode within its first two periods."""
-    crossings = known_answer()
-    values = startup.mode(crossings["t0"], crossings["t2"], 0)
+@pytest.mark.parametrize("corner, periods", [("ss", 4), ("ff", 6)])
+def test_three_wave_start_of_the_drawn_ring(corner, periods):
+    """Started with three waves, the drawn ring stays in the third mode for some periods, then falls to the fundamental."""
     spec = row("signoff/ring.toml", "startup_mode_alone")
+    values = startup.mode(*known_answer(corner), 0)
+    assert np.all(np.abs(values[:periods] - 3) < 0.5)
+    assert not any(holds(spec, value) for value in values[:periods])
+    settled = startup.mode(*known_answer(corner), 45e-9)
+    assert np.all(np.abs(settled - 1) < 0.05)
+    assert all(holds(spec, value) for value in settled)
+
+
+def test_three_wave_start_at_typical():
+    """At tt the drawn ring leaves the third mode within its first period."""
+    spec = row("signoff/ring.toml", "startup_mode_alone")
+    values = startup.mode(*known_answer("tt"), 0)
     assert values[0] > 3
     assert not holds(spec, values[0])
-    settled = startup.mode(crossings["t0"], crossings["t2"], 20e-9)
+    settled = startup.mode(*known_answer("tt"), 20e-9)
     assert np.all(np.abs(settled - 0.986) < 0.01)
 
 

@@ -34,12 +34,19 @@ def supply_deck(deck, netlist, vdd):
 
 
 def check_supply(table, supply):
-    """A deck that kept the header's vdd would pass unnoticed, so the tap's high level must match."""
+    """A deck that kept the header's vdd would pass unnoticed, so the high level of T0 must match the supply.
+
+    The median of the high samples is taken, because the taps overshoot by up to 65 mV at ss_1v62_m40c.
+    """
     if "tap_p0" not in table:
         raise WaveError("the staircase has no T0 of ring P")
-    high = float(np.max(table["tap_p0"]))
-    if abs(high - supply) > SUPPLY_TOLERANCE:
-        raise WaveError(f"T0 of ring P reaches {high:.3f} V in the run at {supply:.3f} V")
+    tap = table["tap_p0"]
+    high = tap[tap > supply / 2]
+    if len(high) == 0:
+        raise WaveError(f"T0 of ring P never rises above {supply / 2:.3f} V")
+    level = float(np.median(high))
+    if abs(level - supply) > SUPPLY_TOLERANCE:
+        raise WaveError(f"T0 of ring P sits at {level:.3f} V in the run at {supply:.3f} V")
 
 
 def code_shift(knots, step=STEP):

@@ -90,10 +90,12 @@ def test_supply_in_the_deck():
 
 
 def test_run_at_the_wrong_supply():
-    table = {"time": np.arange(4.0), "tap_p0": np.array([0, 1.8, 0, 1.8])}
+    table = {"time": np.arange(6.0), "tap_p0": np.array([0, 1.865, 1.8, 1.8, 0, 1.8])}
     supply.check_supply(table, 1.8)
-    with pytest.raises(WaveError, match="reaches 1.800 V in the run at 1.750 V"):
+    with pytest.raises(WaveError, match="sits at 1.800 V in the run at 1.750 V"):
         supply.check_supply(table, 1.75)
+    with pytest.raises(WaveError, match="never rises"):
+        supply.check_supply({"time": np.arange(2.0), "tap_p0": np.zeros(2)}, 1.8)
 
 
 def test_table_lists_failed_runs(tmp_path):

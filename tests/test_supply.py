@@ -108,7 +108,7 @@ def test_table_lists_failed_runs(tmp_path):
     good.mkdir(parents=True)
     bad.mkdir(parents=True)
     supply.write_shifts(good / "supply.txt", 1.8, {"negative": 0.1, "zero": -0.02, "positive": 0.3})
-    assert table.rows(tmp_path) == [["tt_1v80_27c tt_1v80_27c", "0.10000", "-0.02000", "0.30000"],
-                                    ["ss_1v62_m40c ss_1v62_m40c", "failed", "failed", "failed"],
+    assert table.rows(tmp_path) == [["tt_1v80_27c", "0.10000", "-0.02000", "0.30000"],
+                                    ["ss_1v62_m40c", "failed", "failed", "failed"],
                                     ["ff_1v98_85c", "not run", "not run", "not run"],
                                     ["mismatch", "not run", "not run", "not run"]]

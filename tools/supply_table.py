@@ -30,7 +30,8 @@ def rows(folder):
 
 
 def entry(folder, run):
-    name = os.path.relpath(run, folder).replace(os.sep + "spec" + os.sep + "supply" + os.sep, " ")
+    group = os.path.relpath(run, folder).split(os.sep)[0]
+    name = group if os.path.basename(run) == group else f"{group} {os.path.basename(run)}"
     path = os.path.join(run, "supply.txt")
     if os.path.exists(path):
         return [name, *read_shifts(path)]
@@ -41,7 +42,7 @@ def table(found):
     widths = [max(len(str(row[column])) for row in [HEADINGS, *found]) for column in range(len(HEADINGS))]
     rule = "  ".join("=" * width for width in widths)
     lines = [rule, "  ".join(heading.ljust(width) for heading, width in zip(HEADINGS, widths)), rule]
-    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)) for row in found]
+    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in found]
     return "\n".join(lines + [rule])
 
 

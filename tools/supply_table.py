@@ -41,7 +41,7 @@ def entry(folder, run):
 def table(found):
     widths = [max(len(str(row[column])) for row in [HEADINGS, *found]) for column in range(len(HEADINGS))]
     rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(heading.ljust(width) for heading, width in zip(HEADINGS, widths)), rule]
+    lines = [rule, "  ".join(heading.ljust(width) for heading, width in zip(HEADINGS, widths)).rstrip(), rule]
     lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in found]
     return "\n".join(lines + [rule])
 

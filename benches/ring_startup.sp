@@ -1,8 +1,9 @@
 catro ring start-up from a supply ramp
 
 * least starving current that the transconductor delivers at the corner (ring P at the negative
-* full-scale input, rounded down): 19.7 uA at tt, 16.0 uA at ss_1v62_m40c, 28.5 uA at ff_1v98_85c
-.param istart={vdd < 1.7 ? 15.5u : vdd < 1.9 ? 19.5u : 28u}
+* full-scale input, from gm_dc): 19.0 uA at tt, 16.0 uA at ss_1v62_m40c, 74.6 uA at ff_1v98_85c
+* ff stays at the former 28 uA, far below its least current, because a lower current starts slower
+.param istart={vdd < 1.7 ? 15.5u : vdd < 1.9 ? 18.5u : 28u}
 
 * supply ramps from zero over 10 ns, the starving current follows
 VDD VDD 0 pwl(0 0 10n {vdd})

@@ -131,3 +131,9 @@ def test_two_sided_row_takes_the_value_nearest_either_bound():
         assert cells(results.corner_table(rows, text), "Stale")[3] == "5.5"
     text = "row,where,value\nstale,tt_1v80_27c,0.4\nstale,tt_1v80_27c,5.5\n"
     assert cells(results.corner_table(rows, text), "Stale")[3] == "0.4"
+
+
+def test_transistor_figure_of_the_model_bench():
+    assert results.source_of({"figure": "model.aperture_offset_lsb"}) == "extracted ring"
+    assert results.source_of({"figure": "model.sndr_db"}) == "model"
+    assert results.source_of({"figure": "dc.hd3_dbc"}) == "extracted ring"

@@ -99,6 +99,11 @@ SOURCES = {
 }
 TRANSISTORS = "extracted ring"
 
+# figures that a bench measures on transistors beside its own main figure
+FIGURE_SOURCES = {
+    "model.aperture_offset_lsb": TRANSISTORS,
+}
+
 # benches that run once, which signoff files under the typical corner
 ONE_RUN = ("logic", "flow")
 ONE_RUN_COLUMN = "one run"
@@ -109,6 +114,8 @@ def bench_of(row):
 
 
 def source_of(row):
+    if row["figure"] in FIGURE_SOURCES:
+        return FIGURE_SOURCES[row["figure"]]
     return SOURCES.get(bench_of(row), TRANSISTORS)
 
 

@@ -3,7 +3,7 @@ Crossings
 
 Each block's shortest bench was run once at the crossings that the specification's supply and
 temperature ranges allow, outside CI, by ``make crossings`` (tools/crossings.py), on commit
-466b603, with the converter's configuration at that commit.
+9b99692, with the converter's configuration at that commit.
 
 .. list-table:: Crossings
    :header-rows: 1
@@ -29,83 +29,83 @@ temperature ranges allow, outside CI, by ``make crossings`` (tools/crossings.py)
    * - ss_1v98_m40c
      - gm_dc
      - ictl_p_m400_ua
-     - 19.673
+     - 19.11
    * - ss_1v98_m40c
      - gm_dc
      - ictl_n_m400_ua
-     - 123.03
+     - 122.47
    * - ss_1v98_m40c
      - gm_dc
      - ictl_p_m300_ua
-     - 32.231
+     - 31.668
    * - ss_1v98_m40c
      - gm_dc
      - ictl_n_m300_ua
-     - 111.39
+     - 110.82
    * - ss_1v98_m40c
      - gm_dc
      - ictl_p_m200_ua
-     - 45.456
+     - 44.893
    * - ss_1v98_m40c
      - gm_dc
      - ictl_n_m200_ua
-     - 98.786
+     - 98.225
    * - ss_1v98_m40c
      - gm_dc
      - ictl_p_m100_ua
-     - 58.894
+     - 58.332
    * - ss_1v98_m40c
      - gm_dc
      - ictl_n_m100_ua
-     - 85.699
+     - 85.138
    * - ss_1v98_m40c
      - gm_dc
      - ictl_p_p0_ua
-     - 72.353
+     - 71.791
    * - ss_1v98_m40c
      - gm_dc
      - ictl_n_p0_ua
-     - 72.353
+     - 71.791
    * - ss_1v98_m40c
      - gm_dc
      - ictl_p_p100_ua
-     - 85.699
+     - 85.138
    * - ss_1v98_m40c
      - gm_dc
      - ictl_n_p100_ua
-     - 58.894
+     - 58.332
    * - ss_1v98_m40c
      - gm_dc
      - ictl_p_p200_ua
-     - 98.786
+     - 98.225
    * - ss_1v98_m40c
      - gm_dc
      - ictl_n_p200_ua
-     - 45.456
+     - 44.893
    * - ss_1v98_m40c
      - gm_dc
      - ictl_p_p300_ua
-     - 111.39
+     - 110.82
    * - ss_1v98_m40c
      - gm_dc
      - ictl_n_p300_ua
-     - 32.231
+     - 31.668
    * - ss_1v98_m40c
      - gm_dc
      - ictl_p_p400_ua
-     - 123.03
+     - 122.47
    * - ss_1v98_m40c
      - gm_dc
      - ictl_n_p400_ua
-     - 19.673
+     - 19.11
    * - ss_1v98_m40c
      - gm_dc
      - ictl_min_ua
-     - 19.673
+     - 19.11
    * - ss_1v98_m40c
      - gm_dc
      - supply_ua
-     - 223.12
+     - 225.86
    * - ss_1v98_m40c
      - gm_dc
      - tail_margin_mv
@@ -113,59 +113,71 @@ temperature ranges allow, outside CI, by ``make crossings`` (tools/crossings.py)
    * - ss_1v98_m40c
      - gm_dc
      - mirror_margin_mv
-     - 828.39
+     - 829.02
    * - ss_1v98_m40c
      - span
      - in_least
-     - 1.9674e-05
+     - 1.911e-05
    * - ss_1v98_m40c
      - span
      - ip_least
-     - 1.9674e-05
+     - 1.911e-05
    * - ss_1v98_m40c
      - span
      - span_p_mhz
-     - 281.25
+     - 280.53
    * - ss_1v98_m40c
      - span
      - span_n_mhz
-     - 281.25
+     - 280.53
    * - ss_1v98_m40c
      - span
      - fmin_p_mhz
-     - 73.605
+     - 70.646
    * - ss_1v98_m40c
      - span
      - fmin_n_mhz
-     - 73.605
+     - 70.646
    * - ss_1v98_m40c
      - span
      - fmax_p_mhz
-     - 354.85
+     - 351.18
    * - ss_1v98_m40c
      - span
      - fmax_n_mhz
-     - 354.85
+     - 351.18
    * - ss_1v98_m40c
      - span
      - f0_p_mhz
-     - 245.6
+     - 241.99
    * - ss_1v98_m40c
      - span
      - f0_n_mhz
-     - 245.6
+     - 241.99
    * - ss_1v98_m40c
      - span
      - ictl_least_p_ua
-     - 19.674
+     - 19.11
    * - ss_1v98_m40c
      - span
      - ictl_least_n_ua
-     - 19.674
+     - 19.11
    * - ss_1v98_m40c
      - startup
      - start_ns
-     - 53.362
+     - 53.385
+   * - ss_1v98_m40c
+     - startup
+     - mode_p
+     - 0.97022
+   * - ss_1v98_m40c
+     - startup
+     - mode
+     - 0.97022
+   * - ss_1v98_m40c
+     - startup
+     - mode_n
+     - 0.97022
    * - ss_1v98_m40c
      - counter
      - gray_delay_ns
@@ -225,83 +237,83 @@ temperature ranges allow, outside CI, by ``make crossings`` (tools/crossings.py)
    * - ff_1v62_85c
      - gm_dc
      - ictl_p_m400_ua
-     - 17.988
+     - 17.396
    * - ff_1v62_85c
      - gm_dc
      - ictl_n_m400_ua
-     - 127.34
+     - 126.76
    * - ff_1v62_85c
      - gm_dc
      - ictl_p_m300_ua
-     - 30.449
+     - 29.858
    * - ff_1v62_85c
      - gm_dc
      - ictl_n_m300_ua
-     - 115.49
+     - 114.91
    * - ff_1v62_85c
      - gm_dc
      - ictl_p_m200_ua
-     - 44.295
+     - 43.704
    * - ff_1v62_85c
      - gm_dc
      - ictl_n_m200_ua
-     - 102.12
+     - 101.54
    * - ff_1v62_85c
      - gm_dc
      - ictl_p_m100_ua
-     - 58.753
+     - 58.163
    * - ff_1v62_85c
      - gm_dc
      - ictl_n_m100_ua
-     - 87.959
+     - 87.371
    * - ff_1v62_85c
      - gm_dc
      - ictl_p_p0_ua
-     - 73.405
+     - 72.816
    * - ff_1v62_85c
      - gm_dc
      - ictl_n_p0_ua
-     - 73.405
+     - 72.816
    * - ff_1v62_85c
      - gm_dc
      - ictl_p_p100_ua
-     - 87.959
+     - 87.371
    * - ff_1v62_85c
      - gm_dc
      - ictl_n_p100_ua
-     - 58.753
+     - 58.163
    * - ff_1v62_85c
      - gm_dc
      - ictl_p_p200_ua
-     - 102.12
+     - 101.54
    * - ff_1v62_85c
      - gm_dc
      - ictl_n_p200_ua
-     - 44.295
+     - 43.704
    * - ff_1v62_85c
      - gm_dc
      - ictl_p_p300_ua
-     - 115.49
+     - 114.91
    * - ff_1v62_85c
      - gm_dc
      - ictl_n_p300_ua
-     - 30.449
+     - 29.858
    * - ff_1v62_85c
      - gm_dc
      - ictl_p_p400_ua
-     - 127.34
+     - 126.76
    * - ff_1v62_85c
      - gm_dc
      - ictl_n_p400_ua
-     - 17.988
+     - 17.396
    * - ff_1v62_85c
      - gm_dc
      - ictl_min_ua
-     - 17.988
+     - 17.396
    * - ff_1v62_85c
      - gm_dc
      - supply_ua
-     - 226.91
+     - 229.25
    * - ff_1v62_85c
      - gm_dc
      - tail_margin_mv
@@ -309,59 +321,71 @@ temperature ranges allow, outside CI, by ``make crossings`` (tools/crossings.py)
    * - ff_1v62_85c
      - gm_dc
      - mirror_margin_mv
-     - 385.4
+     - 386.27
    * - ff_1v62_85c
      - span
      - in_least
-     - 1.7989e-05
+     - 1.7397e-05
    * - ff_1v62_85c
      - span
      - ip_least
-     - 1.7989e-05
+     - 1.7397e-05
    * - ff_1v62_85c
      - span
      - span_p_mhz
-     - 351.08
+     - 350.46
    * - ff_1v62_85c
      - span
      - span_n_mhz
-     - 351.08
+     - 350.46
    * - ff_1v62_85c
      - span
      - fmin_p_mhz
-     - 64.22
+     - 61.007
    * - ff_1v62_85c
      - span
      - fmin_n_mhz
-     - 64.22
+     - 61.007
    * - ff_1v62_85c
      - span
      - fmax_p_mhz
-     - 415.31
+     - 411.47
    * - ff_1v62_85c
      - span
      - fmax_n_mhz
-     - 415.31
+     - 411.47
    * - ff_1v62_85c
      - span
      - f0_p_mhz
-     - 298.43
+     - 293.75
    * - ff_1v62_85c
      - span
      - f0_n_mhz
-     - 298.43
+     - 293.75
    * - ff_1v62_85c
      - span
      - ictl_least_p_ua
-     - 17.989
+     - 17.397
    * - ff_1v62_85c
      - span
      - ictl_least_n_ua
-     - 17.989
+     - 17.397
    * - ff_1v62_85c
      - startup
      - start_ns
-     - 50.2
+     - 50.734
+   * - ff_1v62_85c
+     - startup
+     - mode_p
+     - 0.97749
+   * - ff_1v62_85c
+     - startup
+     - mode
+     - 0.97749
+   * - ff_1v62_85c
+     - startup
+     - mode_n
+     - 0.97749
    * - ff_1v62_85c
      - counter
      - gray_delay_ns
@@ -421,83 +445,83 @@ temperature ranges allow, outside CI, by ``make crossings`` (tools/crossings.py)
    * - ss_1v62_m40c_low_rc
      - gm_dc
      - ictl_p_m400_ua
-     - 7.5045
+     - 7.4928
    * - ss_1v62_m40c_low_rc
      - gm_dc
      - ictl_n_m400_ua
-     - 124.81
+     - 124.8
    * - ss_1v62_m40c_low_rc
      - gm_dc
      - ictl_p_m300_ua
-     - 19.789
+     - 19.778
    * - ss_1v62_m40c_low_rc
      - gm_dc
      - ictl_n_m300_ua
-     - 112.95
+     - 112.94
    * - ss_1v62_m40c_low_rc
      - gm_dc
      - ictl_p_m200_ua
-     - 34.706
+     - 34.694
    * - ss_1v62_m40c_low_rc
      - gm_dc
      - ictl_n_m200_ua
-     - 98.493
+     - 98.482
    * - ss_1v62_m40c_low_rc
      - gm_dc
      - ictl_p_m100_ua
-     - 50.604
+     - 50.592
    * - ss_1v62_m40c_low_rc
      - gm_dc
      - ictl_n_m100_ua
-     - 82.895
+     - 82.884
    * - ss_1v62_m40c_low_rc
      - gm_dc
      - ictl_p_p0_ua
-     - 66.8
+     - 66.788
    * - ss_1v62_m40c_low_rc
      - gm_dc
      - ictl_n_p0_ua
-     - 66.8
+     - 66.788
    * - ss_1v62_m40c_low_rc
      - gm_dc
      - ictl_p_p100_ua
-     - 82.895
+     - 82.884
    * - ss_1v62_m40c_low_rc
      - gm_dc
      - ictl_n_p100_ua
-     - 50.604
+     - 50.592
    * - ss_1v62_m40c_low_rc
      - gm_dc
      - ictl_p_p200_ua
-     - 98.493
+     - 98.482
    * - ss_1v62_m40c_low_rc
      - gm_dc
      - ictl_n_p200_ua
-     - 34.706
+     - 34.694
    * - ss_1v62_m40c_low_rc
      - gm_dc
      - ictl_p_p300_ua
-     - 112.95
+     - 112.94
    * - ss_1v62_m40c_low_rc
      - gm_dc
      - ictl_n_p300_ua
-     - 19.789
+     - 19.778
    * - ss_1v62_m40c_low_rc
      - gm_dc
      - ictl_p_p400_ua
-     - 124.81
+     - 124.8
    * - ss_1v62_m40c_low_rc
      - gm_dc
      - ictl_n_p400_ua
-     - 7.5045
+     - 7.4928
    * - ss_1v62_m40c_low_rc
      - gm_dc
      - ictl_min_ua
-     - 7.5045
+     - 7.4928
    * - ss_1v62_m40c_low_rc
      - gm_dc
      - supply_ua
-     - 210.92
+     - 210.98
    * - ss_1v62_m40c_low_rc
      - gm_dc
      - tail_margin_mv
@@ -505,7 +529,7 @@ temperature ranges allow, outside CI, by ``make crossings`` (tools/crossings.py)
    * - ss_1v62_m40c_low_rc
      - gm_dc
      - mirror_margin_mv
-     - 458.88
+     - 458.89
    * - ss_1v62_m40c_low_rc
      - span
      - 
@@ -513,7 +537,19 @@ temperature ranges allow, outside CI, by ``make crossings`` (tools/crossings.py)
    * - ss_1v62_m40c_low_rc
      - startup
      - start_ns
-     - 54.156
+     - 56.55
+   * - ss_1v62_m40c_low_rc
+     - startup
+     - mode_p
+     - 0.96957
+   * - ss_1v62_m40c_low_rc
+     - startup
+     - mode
+     - 0.96957
+   * - ss_1v62_m40c_low_rc
+     - startup
+     - mode_n
+     - 0.96957
    * - ss_1v62_m40c_low_rc
      - counter
      - gray_delay_ns
@@ -577,143 +613,155 @@ temperature ranges allow, outside CI, by ``make crossings`` (tools/crossings.py)
    * - ff_1v98_85c_high_rc
      - gm_dc
      - ictl_p_m400_ua
-     - 36.996
+     - 76.269
    * - ff_1v98_85c_high_rc
      - gm_dc
      - ictl_n_m400_ua
-     - 130.89
+     - 134.23
    * - ff_1v98_85c_high_rc
      - gm_dc
      - ictl_p_m300_ua
-     - 48.466
+     - 83.871
    * - ff_1v98_85c_high_rc
      - gm_dc
      - ictl_n_m300_ua
-     - 119.97
+     - 126.75
    * - ff_1v98_85c_high_rc
      - gm_dc
      - ictl_p_m200_ua
-     - 60.367
+     - 91.253
    * - ff_1v98_85c_high_rc
      - gm_dc
      - ictl_n_m200_ua
-     - 108.47
+     - 119.47
    * - ff_1v98_85c_high_rc
      - gm_dc
      - ictl_p_m100_ua
-     - 72.452
+     - 98.4
    * - ff_1v98_85c_high_rc
      - gm_dc
      - ictl_n_m100_ua
-     - 96.618
+     - 112.39
    * - ff_1v98_85c_high_rc
      - gm_dc
      - ictl_p_p0_ua
-     - 84.573
+     - 105.41
    * - ff_1v98_85c_high_rc
      - gm_dc
      - ictl_n_p0_ua
-     - 84.573
+     - 105.41
    * - ff_1v98_85c_high_rc
      - gm_dc
      - ictl_p_p100_ua
-     - 96.618
+     - 112.39
    * - ff_1v98_85c_high_rc
      - gm_dc
      - ictl_n_p100_ua
-     - 72.452
+     - 98.4
    * - ff_1v98_85c_high_rc
      - gm_dc
      - ictl_p_p200_ua
-     - 108.47
+     - 119.47
    * - ff_1v98_85c_high_rc
      - gm_dc
      - ictl_n_p200_ua
-     - 60.367
+     - 91.253
    * - ff_1v98_85c_high_rc
      - gm_dc
      - ictl_p_p300_ua
-     - 119.97
+     - 126.75
    * - ff_1v98_85c_high_rc
      - gm_dc
      - ictl_n_p300_ua
-     - 48.466
+     - 83.871
    * - ff_1v98_85c_high_rc
      - gm_dc
      - ictl_p_p400_ua
-     - 130.89
+     - 134.23
    * - ff_1v98_85c_high_rc
      - gm_dc
      - ictl_n_p400_ua
-     - 36.996
+     - 76.269
    * - ff_1v98_85c_high_rc
      - gm_dc
      - ictl_min_ua
-     - 36.996
+     - 76.269
    * - ff_1v98_85c_high_rc
      - gm_dc
      - supply_ua
-     - 251.94
+     - 335.64
    * - ff_1v98_85c_high_rc
      - gm_dc
      - tail_margin_mv
-     - 143.83
+     - 142.89
    * - ff_1v98_85c_high_rc
      - gm_dc
      - mirror_margin_mv
-     - 750.64
+     - 737.95
    * - ff_1v98_85c_high_rc
      - span
      - in_least
-     - 3.6997e-05
+     - 7.6269e-05
    * - ff_1v98_85c_high_rc
      - span
      - ip_least
-     - 3.6997e-05
+     - 7.6269e-05
    * - ff_1v98_85c_high_rc
      - span
      - span_p_mhz
-     - 319.96
+     - 186.97
    * - ff_1v98_85c_high_rc
      - span
      - span_n_mhz
-     - 319.96
+     - 186.97
    * - ff_1v98_85c_high_rc
      - span
      - fmin_p_mhz
-     - 94.135
+     - 232.53
    * - ff_1v98_85c_high_rc
      - span
      - fmin_n_mhz
-     - 94.135
+     - 232.53
    * - ff_1v98_85c_high_rc
      - span
      - fmax_p_mhz
-     - 414.1
+     - 419.5
    * - ff_1v98_85c_high_rc
      - span
      - fmax_n_mhz
-     - 414.1
+     - 419.5
    * - ff_1v98_85c_high_rc
      - span
      - f0_p_mhz
-     - 265.27
+     - 334.58
    * - ff_1v98_85c_high_rc
      - span
      - f0_n_mhz
-     - 265.27
+     - 334.58
    * - ff_1v98_85c_high_rc
      - span
      - ictl_least_p_ua
-     - 36.997
+     - 76.269
    * - ff_1v98_85c_high_rc
      - span
      - ictl_least_n_ua
-     - 36.997
+     - 76.269
    * - ff_1v98_85c_high_rc
      - startup
      - start_ns
-     - 50.019
+     - 45.914
+   * - ff_1v98_85c_high_rc
+     - startup
+     - mode_p
+     - 0.98439
+   * - ff_1v98_85c_high_rc
+     - startup
+     - mode
+     - 0.98439
+   * - ff_1v98_85c_high_rc
+     - startup
+     - mode_n
+     - 0.98439
    * - ff_1v98_85c_high_rc
      - counter
      - gray_delay_ns
@@ -773,40 +821,44 @@ temperature ranges allow, outside CI, by ``make crossings`` (tools/crossings.py)
 
 signoff's own verdict on each row in these runs:
 
-- span at ss_1v98_m40c: ring_span_p, met on the schematic: 281.247 MHz (at least 200) at ss_1v98_m40c
-- span at ss_1v98_m40c: ring_span_n, met on the schematic: 281.247 MHz (at least 200) at ss_1v98_m40c
-- span at ss_1v98_m40c: ring_fmin_p, met on the schematic: 73.605 MHz (at least 60) at ss_1v98_m40c
-- span at ss_1v98_m40c: ring_fmin_n, met on the schematic: 73.605 MHz (at least 60) at ss_1v98_m40c
-- span at ss_1v98_m40c: ring_span_p_stretch, met on the schematic: 281.247 MHz (at least 280) at ss_1v98_m40c
-- span at ss_1v98_m40c: ring_span_n_stretch, met on the schematic: 281.247 MHz (at least 280) at ss_1v98_m40c
-- startup at ss_1v98_m40c: ring_startup, met on the schematic: 53.3622 ns (at most 100) at ss_1v98_m40c
+- startup at ss_1v98_m40c: ring_startup, met on the schematic: 53.385 ns (at most 100) at ss_1v98_m40c
+- startup at ss_1v98_m40c: startup_mode, met on the schematic: 0.970222 (at least 0.7, at most 1.5) at ss_1v98_m40c
+- startup at ff_1v62_85c: ring_startup, met on the schematic: 50.7342 ns (at most 100) at ff_1v62_85c
+- startup at ff_1v62_85c: startup_mode, met on the schematic: 0.977489 (at least 0.7, at most 1.5) at ff_1v62_85c
+- span at ss_1v98_m40c: ring_span_p, met on the schematic: 280.529 MHz (at least 200) at ss_1v98_m40c
+- span at ss_1v98_m40c: ring_span_n, met on the schematic: 280.529 MHz (at least 200) at ss_1v98_m40c
+- span at ss_1v98_m40c: ring_fmin_p, met on the schematic: 70.6462 MHz (at least 60) at ss_1v98_m40c
+- span at ss_1v98_m40c: ring_fmin_n, met on the schematic: 70.6462 MHz (at least 60) at ss_1v98_m40c
+- span at ss_1v98_m40c: ring_span_p_stretch, met on the schematic: 280.529 MHz (at least 280) at ss_1v98_m40c
+- span at ss_1v98_m40c: ring_span_n_stretch, met on the schematic: 280.529 MHz (at least 280) at ss_1v98_m40c
+- span at ff_1v62_85c: ring_span_p, met on the schematic: 350.463 MHz (at least 200) at ff_1v62_85c
+- span at ff_1v62_85c: ring_span_n, met on the schematic: 350.463 MHz (at least 200) at ff_1v62_85c
+- span at ff_1v62_85c: ring_fmin_p, met on the schematic: 61.0069 MHz (at least 60) at ff_1v62_85c
+- span at ff_1v62_85c: ring_fmin_n, met on the schematic: 61.0069 MHz (at least 60) at ff_1v62_85c
+- span at ff_1v62_85c: ring_span_p_stretch, met on the schematic: 350.463 MHz (at least 280) at ff_1v62_85c
+- span at ff_1v62_85c: ring_span_n_stretch, met on the schematic: 350.463 MHz (at least 280) at ff_1v62_85c
+- startup at ss_1v62_m40c_low_rc: ring_startup, met on the schematic: 56.5501 ns (at most 100) at ss_1v62_m40c_low_rc
+- startup at ss_1v62_m40c_low_rc: startup_mode, met on the schematic: 0.969568 (at least 0.7, at most 1.5) at ss_1v62_m40c_low_rc
 - counter at ss_1v98_m40c: count_window, met on the schematic: 1.029375 LSB (at least 0, at most 6) at ss_1v98_m40c; 2 values from 1.0294 to 1.7256
 - counter at ss_1v98_m40c: flag_window, met on the schematic: 0.181305 LSB (at least -1, at most 6) at ss_1v98_m40c; 2 values from 0.1813 to 0.64449
-- span at ff_1v62_85c: ring_span_p, met on the schematic: 351.085 MHz (at least 200) at ff_1v62_85c
-- span at ff_1v62_85c: ring_span_n, met on the schematic: 351.085 MHz (at least 200) at ff_1v62_85c
-- span at ff_1v62_85c: ring_fmin_p, met on the schematic: 64.2197 MHz (at least 60) at ff_1v62_85c
-- span at ff_1v62_85c: ring_fmin_n, met on the schematic: 64.2197 MHz (at least 60) at ff_1v62_85c
-- span at ff_1v62_85c: ring_span_p_stretch, met on the schematic: 351.085 MHz (at least 280) at ff_1v62_85c
-- span at ff_1v62_85c: ring_span_n_stretch, met on the schematic: 351.085 MHz (at least 280) at ff_1v62_85c
-- startup at ff_1v62_85c: ring_startup, met on the schematic: 50.1995 ns (at most 100) at ff_1v62_85c
-- counter at ff_1v62_85c: count_window, met on the schematic: 0.725025 LSB (at least 0, at most 6) at ff_1v62_85c; 2 values from 0.72503 to 1.625
-- counter at ff_1v62_85c: flag_window, met on the schematic: 0.233415 LSB (at least -1, at most 6) at ff_1v62_85c; 2 values from 0.23342 to 0.57288
 - span at ss_1v62_m40c_low_rc: ring_span_p, not measured: 1 of 1 runs gave no value: at ss_1v62_m40c_low_rc, the measure nb, pb found nothing, and other figures rest on it; see build/crossings/span.ss_1v62_m40c_low_rc/spec/span/ss_1v62_m40c_low_rc/run.log
 - span at ss_1v62_m40c_low_rc: ring_span_n, not measured: 1 of 1 runs gave no value: at ss_1v62_m40c_low_rc, the measure nb, pb found nothing, and other figures rest on it; see build/crossings/span.ss_1v62_m40c_low_rc/spec/span/ss_1v62_m40c_low_rc/run.log
 - span at ss_1v62_m40c_low_rc: ring_fmin_p, not measured: 1 of 1 runs gave no value: at ss_1v62_m40c_low_rc, the measure nb, pb found nothing, and other figures rest on it; see build/crossings/span.ss_1v62_m40c_low_rc/spec/span/ss_1v62_m40c_low_rc/run.log
 - span at ss_1v62_m40c_low_rc: ring_fmin_n, not measured: 1 of 1 runs gave no value: at ss_1v62_m40c_low_rc, the measure nb, pb found nothing, and other figures rest on it; see build/crossings/span.ss_1v62_m40c_low_rc/spec/span/ss_1v62_m40c_low_rc/run.log
 - span at ss_1v62_m40c_low_rc: ring_span_p_stretch, not measured: 1 of 1 runs gave no value: at ss_1v62_m40c_low_rc, the measure nb, pb found nothing, and other figures rest on it; see build/crossings/span.ss_1v62_m40c_low_rc/spec/span/ss_1v62_m40c_low_rc/run.log
 - span at ss_1v62_m40c_low_rc: ring_span_n_stretch, not measured: 1 of 1 runs gave no value: at ss_1v62_m40c_low_rc, the measure nb, pb found nothing, and other figures rest on it; see build/crossings/span.ss_1v62_m40c_low_rc/spec/span/ss_1v62_m40c_low_rc/run.log
-- startup at ss_1v62_m40c_low_rc: ring_startup, met on the schematic: 54.1562 ns (at most 100) at ss_1v62_m40c_low_rc
+- counter at ff_1v62_85c: count_window, met on the schematic: 0.725025 LSB (at least 0, at most 6) at ff_1v62_85c; 2 values from 0.72503 to 1.625
+- counter at ff_1v62_85c: flag_window, met on the schematic: 0.233415 LSB (at least -1, at most 6) at ff_1v62_85c; 2 values from 0.23342 to 0.57288
+- startup at ff_1v98_85c_high_rc: ring_startup, met on the schematic: 45.914 ns (at most 100) at ff_1v98_85c_high_rc
+- startup at ff_1v98_85c_high_rc: startup_mode, met on the schematic: 0.984388 (at least 0.7, at most 1.5) at ff_1v98_85c_high_rc
+- span at ff_1v98_85c_high_rc: ring_span_p, missed on the schematic: 186.969 MHz (at least 200) at ff_1v98_85c_high_rc
+- span at ff_1v98_85c_high_rc: ring_span_n, missed on the schematic: 186.969 MHz (at least 200) at ff_1v98_85c_high_rc
+- span at ff_1v98_85c_high_rc: ring_fmin_p, met on the schematic: 232.529 MHz (at least 60) at ff_1v98_85c_high_rc
+- span at ff_1v98_85c_high_rc: ring_fmin_n, met on the schematic: 232.529 MHz (at least 60) at ff_1v98_85c_high_rc
+- span at ff_1v98_85c_high_rc: ring_span_p_stretch, missed on the schematic: 186.969 MHz (at least 280) at ff_1v98_85c_high_rc
+- span at ff_1v98_85c_high_rc: ring_span_n_stretch, missed on the schematic: 186.969 MHz (at least 280) at ff_1v98_85c_high_rc
 - counter at ss_1v62_m40c_low_rc: count_window, met on the schematic: 1.0584 LSB (at least 0, at most 6) at ss_1v62_m40c_low_rc; 2 values from 1.0584 to 2.4982
 - counter at ss_1v62_m40c_low_rc: flag_window, met on the schematic: 0.16989 LSB (at least -1, at most 6) at ss_1v62_m40c_low_rc; 2 values from 0.16989 to 0.72083
-- span at ff_1v98_85c_high_rc: ring_span_p, met on the schematic: 319.963 MHz (at least 200) at ff_1v98_85c_high_rc
-- span at ff_1v98_85c_high_rc: ring_span_n, met on the schematic: 319.963 MHz (at least 200) at ff_1v98_85c_high_rc
-- span at ff_1v98_85c_high_rc: ring_fmin_p, met on the schematic: 94.1347 MHz (at least 60) at ff_1v98_85c_high_rc
-- span at ff_1v98_85c_high_rc: ring_fmin_n, met on the schematic: 94.1347 MHz (at least 60) at ff_1v98_85c_high_rc
-- span at ff_1v98_85c_high_rc: ring_span_p_stretch, met on the schematic: 319.963 MHz (at least 280) at ff_1v98_85c_high_rc
-- span at ff_1v98_85c_high_rc: ring_span_n_stretch, met on the schematic: 319.963 MHz (at least 280) at ff_1v98_85c_high_rc
-- startup at ff_1v98_85c_high_rc: ring_startup, met on the schematic: 50.0185 ns (at most 100) at ff_1v98_85c_high_rc
 - counter at ff_1v98_85c_high_rc: count_window, met on the schematic: 0.75465 LSB (at least 0, at most 6) at ff_1v98_85c_high_rc; 2 values from 0.75465 to 1.5408
 - counter at ff_1v98_85c_high_rc: flag_window, met on the schematic: 0.27837 LSB (at least -1, at most 6) at ff_1v98_85c_high_rc; 2 values from 0.27837 to 0.58117
 

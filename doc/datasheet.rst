@@ -104,13 +104,30 @@ Transconductor and ring
 The transconductor's tails are mirrored from IREF and run at half of the
 rings' current, because its PMOS output mirrors are 2:1. A floor branch (two
 diodes and a resistor across the supply) adds current that grows with the
-supply, which lifts the range at ff_1v98_85c above the region where the
-ring's switches conduct together and adds almost nothing at ss_1v62_m40c.
+supply and falls with the thresholds, so it is largest at ff_1v98_85c and
+almost nothing at ss_1v62_m40c.
+
+At ff_1v98_85c the ring's own curve compresses like the pair, while at the
+other corners it expands and cancels the pair's compression. A key current,
+eight times the floor diode's current less 5.8 uA from IREF, is therefore
+zero at tt_1v80_27c, ss_1v62_m40c, ff_1v62_85c and ss_1v98_m40c, and flows
+only on fast silicon at high supply. It feeds the tail of a gain return pair,
+two nfets in weak inversion that each pull their own load diode. Near zero
+input the pair takes back about 40% of the differential gain at ff, and it
+returns that gain once it steers fully, so the tuning at ff expands against
+the compression of the pair and the ring. The key also lifts the ff centre
+from 85 to 109 uA.
+
 Each ring's starving devices mirror its own NMOS diode on ICTL, and its PMOS
 bias node is pulled down at 1.5 times ICTL, so that the ring starts from the
-supply ramp at the least current that the transconductor delivers.
+supply ramp at the least current that the transconductor delivers. Every tap
+buffer ends in an inverter with a 0.42 um pfet and a 0.84 um nfet. Its slow
+rise and fast fall bring each falling tap to the flops together with its
+rising neighbours, so all 30 phases of a period reach the logic. The offset
+that remains is measured by the model bench at the fastest ring of each
+corner, held by the aperture_offset row and given to the model.
 
-.. list-table:: Starving current of each ring over the full-scale range (gm_dc bench, schematic)
+.. list-table:: Starving current of each ring over the full-scale range (gm_dc bench, schematic, design runs)
    :header-rows: 1
 
    * - Corner
@@ -118,17 +135,17 @@ supply ramp at the least current that the transconductor delivers.
      - 0 mV
      - +400 mV
    * - tt_1v80_27c
-     - 19.7 uA
-     - 73.2 uA
-     - 125.2 uA
+     - 19.0 uA
+     - 72.5 uA
+     - 124.6 uA
    * - ss_1v62_m40c
      - 16.0 uA
      - 66.8 uA
-     - 116.0 uA
+     - 115.9 uA
    * - ff_1v98_85c
-     - 28.5 uA
-     - 85.5 uA
-     - 140.8 uA
+     - 74.6 uA
+     - 108.8 uA
+     - 143.0 uA
 
 The tuning curves below are the nine knots of each ring, measured on the
 extracted ring with the transconductor on its schematic by one staircase run

@@ -505,14 +505,14 @@ displacement plus the falling setup less the rising one, in LSB of T/30. The
 figures below were taken with that measurement, run by hand through signoff
 on the drawn ring.
 
-=========================  ===========  ===========  ===========
+=========================  ============  ============  ============
 offset (LSB)               tt_1v80_27c  ss_1v62_m40c  ff_1v98_85c
-=========================  ===========  ===========  ===========
+=========================  ============  ============  ============
 first cut, buffers alone   +0.73        +0.76        +0.63
 first cut, with the flops  +1.12        +1.22        +0.95
 new buffers, alone         -0.09        -0.22        +0.00
 new buffers, with flops    +0.05        -0.18        +0.19
-=========================  ===========  ===========  ===========
+=========================  ============  ============  ============
 
 The second inverter now has a pfet of 0.42 um and an nfet of 0.84 um. Its
 gate load on the first inverter's output is unchanged and the first inverter
@@ -922,8 +922,8 @@ misses the SNDR row as well. No element tried here lowers the ff slope
 without lowering the ss slope nearly as much: the resistor corners move the
 degeneration and any resistive diverter alike, and the only temperature
 lever, the load diodes' impedance, comes with a loss of signal that the ss
-tails cannot carry. A ring whose ff curve is straighter remains the
-alternative and was not tried.
+tails cannot carry. A ring whose ff curve is straighter is the way of
+Ring attempts at the fast corner.
 
 The ss crossing with low resistors and capacitors composes to a lowest
 frequency of 33 MHz with the present transconductor, which confirms the
@@ -1054,3 +1054,402 @@ budget line). The zero-input frequency at ff rises to 346 MHz, above the
 plan's 200 to 260 MHz, because the key adds its current to both load diodes.
 The ss crossing with low resistors and capacitors is not helped (lowest
 33 MHz, still listed).
+
+Ring attempts at the fast corner
+--------------------------------
+
+The ring's own curve at ff_1v98_85c was reshaped so that it composes with the
+present transconductor. With equal starving currents above and below, the
+slope of the drawn ring peaked at 3.74 MHz/uA near 70 uA, inside the
+transconductor's range of 28 to 141 uA, so its odd-order curvature was
+compressive and added to the pair's. At tt and ss the slope falls over the
+whole range instead, and the pair's compression cancels it.
+
+Each variant was drawn with layout/ring.py, extracted and simulated through
+signoff on the ring alone, fed by a bench current, and composed with
+``tools/compose.py`` against the gm_dc currents of the present transconductor
+at the nine knots of each case. To save time the variants were screened with
+a copy of the curve bench that sweeps 14 currents (160 to 4 uA) instead of 42.
+On the present ring the 14 points compose to -40.7 and -57.5 dBc at
+ff_1v98_85c and ss_1v62_m40c, against -40.8 and -57.5 dBc from the full
+sweep. Each screening run took 105 to 140 s of CPU, and every figure in the
+table of composed figures comes from the screen.
+
+.. list-table:: Variants of the ring stages
+   :header-rows: 1
+
+   * - Variant
+     - Change
+     - Reason
+   * - v0
+     - present ring: switches lvt nfet 1.26/0.15 and svt pfet 3.78/0.15,
+       starving nfets and pfets both at ICTL
+     - reference
+   * - A1
+     - svt nfet switch and hvt pfet switch
+     - a smaller crowbar window VDD - Vtn - abs(Vtp) at 1.98 V
+   * - A2
+     - hvt pfet switch, lvt nfet switch kept
+     - half of that window shift, to spare ss
+   * - B1, B2
+     - XPDIODE 36/0.5 (starving pfets at 1.33 x ICTL) or 64/0.5 (0.75 x)
+     - unequal upper and lower currents, so the output does not stall
+       while both switches conduct
+   * - B3, B4
+     - XPDIODE 6/0.5 (8 x ICTL) or 16/0.5 (3 x ICTL)
+     - starving in effect on the falling edge only, without a change of
+       topology
+   * - B5, B6
+     - B3 and B4 with the hvt pfet switch
+     - to slow ff more than ss
+   * - D1, C1, E1
+     - XNDIODE 12/1 and XNBIAS 18/1 (starving nfets at 0.83 x ICTL, bias
+       branch still at 1.5 x ICTL), XPDIODE 28.8, 19.2 or 14.4 (starving
+       pfets at 2, 3 or 4 times the nfets)
+     - the nfet mirror moves the whole ff range down, to keep its top under
+       453 MHz
+   * - F5 to F20
+     - a fixed 5, 10 or 20 uA added to ICTL, composed on the v0 curve only
+       (nothing drawn)
+     - faster edges at the low end
+
+.. list-table:: Composed figures (hd3 at -6 dBFS, span of each ring between full-scale inputs, least current of the two outputs)
+   :header-rows: 1
+
+   * - Variant
+     - Case
+     - hd3 (dBc)
+     - Span (MHz)
+     - Lowest (MHz)
+     - Highest (MHz)
+     - Least current (uA)
+   * - v0
+     - tt_1v80_27c
+     - -54.4
+     - 313
+     - 74
+     - 388
+     - 19.7
+   * - v0
+     - ss_1v62_m40c
+     - -57.5
+     - 211
+     - 66
+     - 277
+     - 16.0
+   * - v0
+     - ff_1v98_85c
+     - -40.8
+     - 374
+     - 67
+     - 442
+     - 28.5
+   * - v0
+     - ss_1v62_m40c_low_rc
+     - -63.9
+     - 254
+     - 33
+     - 287
+     - 7.5
+   * - v0
+     - ff_1v62_85c
+     - -56.8
+     - 353
+     - 64
+     - 416
+     - 18.0
+   * - v0
+     - ss_1v98_m40c
+     - -54.3
+     - 282
+     - 73
+     - 355
+     - 19.7
+   * - A1
+     - ff_1v98_85c
+     - -69.5
+     - 289
+     - 90
+     - 380
+     - 28.5
+   * - A1
+     - ss_1v62_m40c
+     - -53.3
+     - 156
+     - 51
+     - 207
+     - 16.0
+   * - A2
+     - ff_1v98_85c
+     - -51.3
+     - 328
+     - 80
+     - 408
+     - 28.5
+   * - A2
+     - ss_1v62_m40c
+     - -54.0
+     - 170
+     - 54
+     - 225
+     - 16.0
+   * - B1
+     - ff_1v98_85c
+     - -42.0
+     - 387
+     - 78
+     - 465
+     - 28.5
+   * - B1
+     - ss_1v62_m40c
+     - -57.0
+     - 214
+     - 69
+     - 283
+     - 16.0
+   * - B2
+     - ff_1v98_85c
+     - -40.3
+     - 342
+     - 54
+     - 396
+     - 28.5
+   * - B3
+     - ff_1v98_85c
+     - -53.9
+     - 373
+     - 147
+     - 520
+     - 28.5
+   * - B3
+     - ss_1v62_m40c
+     - -55.6
+     - 222
+     - 81
+     - 303
+     - 16.0
+   * - B4
+     - ff_1v98_85c
+     - -56.8
+     - 380
+     - 121
+     - 501
+     - 28.5
+   * - B4
+     - ss_1v62_m40c
+     - -56.5
+     - 219
+     - 78
+     - 297
+     - 16.0
+   * - B5
+     - ff_1v98_85c
+     - -59.1
+     - 323
+     - 127
+     - 450
+     - 28.5
+   * - B5
+     - ss_1v62_m40c
+     - -50.8
+     - 182
+     - 63
+     - 246
+     - 16.0
+   * - B6
+     - ff_1v98_85c
+     - -59.8
+     - 323
+     - 115
+     - 438
+     - 28.5
+   * - B6
+     - ss_1v62_m40c
+     - -51.6
+     - 179
+     - 61
+     - 240
+     - 16.0
+   * - D1
+     - ff_1v98_85c
+     - -45.8
+     - 349
+     - 81
+     - 430
+     - 28.5
+   * - E1
+     - ff_1v98_85c
+     - -49.8
+     - 339
+     - 112
+     - 450
+     - 28.5
+   * - C1
+     - tt_1v80_27c
+     - -52.9
+     - 291
+     - 89
+     - 380
+     - 19.7
+   * - C1
+     - ss_1v62_m40c
+     - -62.5
+     - 204
+     - 67
+     - 272
+     - 16.0
+   * - C1
+     - ff_1v98_85c
+     - -51.5
+     - 344
+     - 99
+     - 443
+     - 28.5
+   * - C1
+     - ss_1v62_m40c_low_rc
+     - -78.6
+     - 246
+     - 36
+     - 282
+     - 7.5
+   * - C1
+     - ff_1v62_85c
+     - -53.7
+     - 331
+     - 85
+     - 416
+     - 18.0
+   * - C1
+     - ss_1v98_m40c
+     - -53.4
+     - 260
+     - 82
+     - 343
+     - 19.7
+   * - F5
+     - ff_1v98_85c
+     - -41.6
+     - 372
+     - 82
+     - 454
+     - 33.5
+   * - F5
+     - ss_1v62_m40c
+     - -57.9
+     - 200
+     - 83
+     - 283
+     - 21.0
+   * - F10
+     - ff_1v98_85c
+     - -42.5
+     - 367
+     - 98
+     - 466
+     - 38.5
+   * - F10
+     - ss_1v62_m40c
+     - -58.1
+     - 189
+     - 99
+     - 288
+     - 26.0
+   * - F20
+     - ff_1v98_85c
+     - -44.1
+     - 355
+     - 132
+     - 488
+     - 48.5
+   * - F20
+     - ss_1v62_m40c
+     - -58.7
+     - 169
+     - 129
+     - 298
+     - 36.0
+
+Changes of threshold (A1, A2, B5, B6) straightened ff, down to -69.5 dBc
+for A1, but slowed ss far more than the transconductor's fixed currents can
+spare, and the ss span fell to 156 to 183 MHz. Starving pfets at 1.33 or
+0.75 times the nfets (B1, B2) left the dome in place. At three times or more
+(B3, B4) the rising output wins as soon as its pfet switch turns on and the
+falling edge alone is set by the starving current, so the output no longer
+waits on slow edges for the opposite switch to turn off. The ff slope then
+peaks at or below 35 uA and ff composes to -53.9 and -56.8 dBc, with the ss span
+kept at 219 to 222 MHz. Every ring straightened this way runs faster at the
+bottom of the ff range, and so at its top (501 and 520 MHz). The ratio of
+the ff highest frequency to the ss span must stay under 453 / 200 = 2.27,
+and it was 2.09 for v0 against 2.17 to 2.47 for every variant above that
+was run at ss. A fixed
+current added to ICTL (F5 to F20) moves the range further up the dome, which
+raises the ff top and costs ss span for at most 3.3 dB at ff.
+
+The nfet mirror of C1 (starving nfets at 0.83 x ICTL) moves the whole range
+down the curve at every corner, which trades the ss span for the ff top.
+With the pfets at three times the nfets ff composes to -51.4 dBc, against
+-45.8 dBc at two times (D1) and -49.8 dBc at four times (E1). C1 was the
+best ring found.
+Its ff slope rises from 3.4 MHz/uA at 15 uA to 3.66 near 40 uA and falls to
+2.1 at 150 uA.
+
+.. list-table:: Best ring (C1) against v0
+   :header-rows: 1
+
+   * - Figure
+     - v0
+     - C1
+   * - hd3 at tt, ss, ff (dBc)
+     - -54.4, -57.5, -40.8
+     - -53.3, -58.8, -51.4
+   * - hd3 at ss low RC, ff_1v62_85c, ss_1v98_m40c (dBc)
+     - -63.9, -56.8, -54.3
+     - -78.6, -53.6, -53.4
+   * - span at ss_1v62_m40c (MHz)
+     - 211
+     - 204
+   * - lowest at ss_1v62_m40c (MHz)
+     - 66
+     - 67
+   * - highest at ff_1v98_85c, at ss_1v98_m40c (MHz)
+     - 442, 355
+     - 443, 343
+   * - start-up at tt, ss, ff (ns)
+     - 67.4, 78.4, 53.4
+     - 64.3, 76.7, 47.1
+   * - ring supply current at 74 uA, tt_1v80_27c (uA)
+     - 392.1
+     - 391.6
+
+The C1 figures at tt, ss, ff and ff_1v62_85c in this table come from the
+full 42-point sweep of the curve bench (345 to 373 s of CPU each), and those
+at the two ss crossings from the screen. The full sweep's span, lowest and
+highest frequencies agree with the screen to 0.1 MHz, and its third harmonic
+is -53.3, -58.8, -51.4 and -53.6 dBc against -52.9, -62.5, -51.5 and
+-53.7 dBc from the screen, so screened figures below about -55 dBc hold to a
+few decibels only. The start-up runs used the bench currents of 19.5, 15.5
+and 28 uA. The supply current is the ring cell's mean current at a bench
+ICTL of 74 uA (the tt centre) over 30 ns of a 10 ps run, where v0 and C1
+both ran at 273 MHz. DRC and LVS of
+the drawn C1 pass. The wider bias area lengthened the cell to 126.2 um, which
+showed that the rail contacts could come within 0.05 um of the end of their
+li strip. A rail-contact count that keeps them 0.2 um from the ends was
+drawn with C1.
+
+The third harmonic at ff still misses the -52 dBc budget by 0.6 dB, although
+it is well inside the -47 dBc at which the SNDR row fails. The ss span keeps
+2% of margin instead of 6%, and tt moved from -54.4 to -53.3 dBc. The ss
+crossing with low resistors and capacitors still runs its slow ring at
+36 MHz, the failure recorded in the tuning linearity analysis. The ring
+nodes now rise at about three times the rate at which they fall, while the
+tap buffers were balanced for the equal edges of v0, so the offset between
+rising and falling taps must be measured again. The composition used gm_dc
+currents taken with the 10/1 bias diode, and neither the converter benches
+(span, dc, the model and its noise deck) nor the offset bench were run on C1.
+
+C1 was not taken. It was found beside the gain return pair of the
+transconductor (Gain return keyed to the fast corner), which reaches
+-54.2 dBc at ff on the present ring with the ss span kept at 210 MHz, while C1
+misses the budget at ff and leaves the ss span 2% of margin. The ring, its
+layout and its rail contacts are therefore as before, and C1 stays a
+recorded attempt of its own kind.

@@ -506,12 +506,12 @@ figures below were taken with that measurement, run by hand through signoff
 on the drawn ring.
 
 =========================  ============  ============  ============
-offset (LSB)               tt_1v80_27c  ss_1v62_m40c  ff_1v98_85c
+offset (LSB)               tt_1v80_27c   ss_1v62_m40c  ff_1v98_85c
 =========================  ============  ============  ============
-first cut, buffers alone   +0.73        +0.76        +0.63
-first cut, with the flops  +1.12        +1.22        +0.95
-new buffers, alone         -0.09        -0.22        +0.00
-new buffers, with flops    +0.05        -0.18        +0.19
+first cut, buffers alone   +0.73         +0.76         +0.63
+first cut, with the flops  +1.12         +1.22         +0.95
+new buffers, alone         -0.09         -0.22         +0.00
+new buffers, with flops    +0.05         -0.18         +0.19
 =========================  ============  ============  ============
 
 The second inverter now has a pfet of 0.42 um and an nfet of 0.84 um. Its

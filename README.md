@@ -4,7 +4,10 @@ CATRO is an open-loop, pseudo-differential ring-VCO ADC for the baseband of a
 radio receiver, on SKY130 with one 1.8 V supply. It samples at 160 MS/s and
 resolves a 5 MHz channel with first-order shaped quantization noise. A
 degenerated NMOS transconductor sets the starving currents of two 15-stage
-current-starved rings. Every tap is sampled by a kit flip-flop, a counter
+current-starved rings, and a gain return pair keyed to fast silicon at high
+supply keeps the tuning straight at the fast corner. Tap buffers with a slow
+rise and a fast fall bring rising and falling taps to the samplers together,
+so all 30 phases of a period are resolved. Every tap is sampled by a kit flip-flop, a counter
 carries whole cycles, and the logic encodes each sampled ring code with ones
 counters, joins it with the count and first-differences it. The output code is
 the difference of the two rings. There is no trim and no linearity correction.
@@ -104,6 +107,10 @@ each block's shortest bench at the crossings of the supply and temperature
 ranges and writes doc/crossings.rst, `make flow` takes the logic through the
 stock OpenROAD flow, and `make mismatch-sndr` runs the model bench on the 8
 fixed-seed mismatch samples at tt_1v80_27c (about 15 minutes on 3 cores).
+`make supply` measures the knots at VDD and VDD +-50 mV at each corner and on
+the 8 mismatch samples at tt_1v80_27c and writes doc/supply.rst, the output
+code's shift per 10 mV of supply at zero and both full-scale inputs (about 15
+CPU minutes a corner or sample).
 
 ## Benches
 
@@ -117,17 +124,17 @@ nodes.
 | bench | blocks | what it prints | step |
 |---|---|---|---|
 | span | gm, rings, samplers | span, lowest, highest and zero-input frequency of each ring, least starving current | 20 ps |
-| startup | gm, rings, tap loads | time from the end of a supply ramp until both rings run steadily | 20 ps |
+| startup | gm, rings, tap loads | time from the end of a supply ramp until both rings run steadily, and each ring's mode (15 times the delay from T0 to T2 over the period) | 20 ps |
 | bubbles | gm, rings, samplers, logic | encoded phase against the taps' own crossings and both rings' frequencies, 8 mismatch samples at +0.4 V | 20 ps |
 | dc | tuning knots, then the whole converter at five levels, then the model on those knots at the same levels | harmonics of fP - fN at 200 mV peak from the knots, each ring's code against its own crossings over 32 samples, garbled samples, supply current, mean code of model against transistors | 10 ps knots, 20 ps levels |
 | sine | whole converter, 5 MHz at -1 dBFS | each ring's code against its own crossings | 20 ps |
 | testmode | gm, rings, counters, logic at -0.4 V | test word against the counter clock edges in its window | 40 ps |
 | counter | counter, sampler, stand-in taps | stale windows of the sampled count and flag | 20 ps |
-| model | tuning knots of gm and rings, .noise of the gm and of one ring stage, then the real-number model in Icarus | knots, noise estimates, SNDR over 5 MHz and harmonics for 1 MHz at -6 dBFS over 8192 samples | 10 ps knots |
+| model | tuning knots of gm and rings, .noise of the gm and of one ring stage, the aperture of rising and falling taps at the fastest ring (gm, ring, sampler flops), then the real-number model in Icarus | knots, noise estimates, aperture offset, SNDR over 5 MHz and harmonics for 1 MHz at -6 dBFS over 8192 samples | 10 ps knots |
 | gm_dc | gm into the rings' bias diodes | currents at the nine knots, headroom | |
 | logic | logic in Icarus | failures of the encoder, phase-join, test-mode, converter and model testbenches, unknown outputs after reset | |
 | flow | logic through the stock OpenROAD flow on sky130hd | routing violations, setup and hold slack at the slow and fast corner with a 5% derate, area, cells, utilisation | |
-| ring: startup | drawn ring alone | start-up from a supply ramp at the least current that the gm delivers at that corner | 20 ps |
+| ring: startup | drawn ring alone | start-up from a supply ramp at a current no higher than the least that the gm delivers at that corner, and the ring's mode | 20 ps |
 | ring: curve | drawn ring alone | frequency against a bench starving current, 4 to 110 uA | 20 ps |
 
 Each step was checked once against a finer one, and the check is written beside

@@ -68,6 +68,26 @@ def kit_cells(netlist, texts, folder):
     return path
 
 
+def with_kit_cells(jobs, netlist, folder):
+    """The decks with the kit cells that they use included after the netlist."""
+    extra = kit_cells(netlist, jobs.values(), folder)
+    return {name: text.replace(f".include {netlist}\n", f".include {netlist}\n.include {extra}\n", 1)
+            for name, text in jobs.items()}
+
+
+def simulate_all(folder, jobs, parallel):
+    """Every deck, a few at once; the first failure cancels those not started."""
+    with ThreadPoolExecutor(parallel) as pool:
+        futures = [pool.submit(simulate, folder, name, text) for name, text in jobs.items()]
+        try:
+            for future in futures:
+                future.result()
+        except WaveError:
+            for future in futures:
+                future.cancel()
+            raise
+
+
 def level_name(vdiff):
     return f"level_{vdiff * 1e3:+.0f}mV"
 
@@ -160,19 +180,9 @@ def main():
     jobs = {"knots": knot_deck(header, netlist)}
     for vdiff in LEVELS:
         jobs[level_name(vdiff)] = level_deck(header, netlist, vdiff)
-    extra = kit_cells(netlist, jobs.values(), folder)
-    jobs = {name: text.replace(f".include {netlist}\n", f".include {netlist}\n.include {extra}\n", 1)
-            for name, text in jobs.items()}
+    jobs = with_kit_cells(jobs, netlist, folder)
     before = os.times()
-    with ThreadPoolExecutor(PARALLEL) as pool:
-        futures = [pool.submit(simulate, folder, name, text) for name, text in jobs.items()]
-        try:
-            for future in futures:
-                future.result()
-        except WaveError:
-            for future in futures:
-                future.cancel()
-            raise
+    simulate_all(folder, jobs, PARALLEL)
     after = os.times()
     figure("cpu_s", after.children_user + after.children_system - before.children_user - before.children_system)
 

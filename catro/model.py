@@ -4,7 +4,7 @@ import os
 from concurrent.futures import ThreadPoolExecutor
 
 from . import aperture, noise
-from .dc import KNOTS, ROOT, kit_cells, knot_deck, knot_frequencies, simulate
+from .dc import KNOTS, ROOT, knot_deck, knot_frequencies, simulate, with_kit_cells
 from .converter import core_names
 from .icarus import build, simulate_model
 from .report import environment, figure, run
@@ -25,9 +25,7 @@ def main():
     folder = environment("SIGNOFF_DIR")
     vdd = float(environment("SIGNOFF_VDD"))
 
-    deck = knot_deck(header, netlist)
-    extra = kit_cells(netlist, [deck], folder)
-    deck = deck.replace(f".include {netlist}\n", f".include {netlist}\n.include {extra}\n", 1)
+    deck = with_kit_cells({"knots": knot_deck(header, netlist)}, netlist, folder)["knots"]
 
     before = os.times()
     with ThreadPoolExecutor(2) as pool:

@@ -1,12 +1,11 @@
 """Output code against the supply, from the tuning knots at VDD and 50 mV either side (signoff command bench)."""
 
 import os
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from .converter import core_names
-from .dc import kit_cells, knot_deck, knot_frequencies, simulate
+from .dc import knot_deck, knot_frequencies, simulate_all, with_kit_cells
 from .report import environment, figure, run
 from .tuning import read_knots, write_knots
 from .waves import WaveError, read_table
@@ -87,22 +86,12 @@ def main():
     folder = environment("SIGNOFF_DIR")
     vdd = float(environment("SIGNOFF_VDD"))
 
-    deck = knot_deck(header, netlist)
-    extra = kit_cells(netlist, [deck], folder)
-    deck = deck.replace(f".include {netlist}\n", f".include {netlist}\n.include {extra}\n", 1)
+    deck = with_kit_cells({"knots": knot_deck(header, netlist)}, netlist, folder)["knots"]
     supplies = {name: round(vdd + sign * STEP, 4) for name, sign in SUPPLIES.items()}
 
     before = os.times()
-    with ThreadPoolExecutor(PARALLEL) as pool:
-        futures = [pool.submit(simulate, folder, f"knots_{name}", supply_deck(deck, netlist, supply))
-                   for name, supply in supplies.items()]
-        try:
-            for future in futures:
-                future.result()
-        except WaveError:
-            for future in futures:
-                future.cancel()
-            raise
+    simulate_all(folder, {f"knots_{name}": supply_deck(deck, netlist, supply) for name, supply in supplies.items()},
+                 PARALLEL)
     after = os.times()
     figure("cpu_s", after.children_user + after.children_system - before.children_user - before.children_system)
 

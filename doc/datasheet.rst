@@ -453,48 +453,96 @@ dB with the noise draw.
      - SNDR (dB)
      - Second harmonic (dBc)
      - Third harmonic (dBc)
+     - Aperture offset (LSB)
    * - 1
-     - 49.50
-     - -53.6
-     - -52.9
-   * - 2
-     - 51.49
-     - -75.0
+     - 50.34
+     - -56.4
      - -52.8
+     - +0.09
+   * - 2
+     - 51.53
+     - -77.0
+     - -52.8
+     - +0.10
    * - 3
-     - 52.42
-     - -66.2
-     - -54.4
+     - 53.13
+     - -81.3
+     - -55.1
+     - -0.12
    * - 4
-     - 51.34
-     - -58.6
-     - -53.7
-   * - 5
-     - 52.62
-     - -67.4
-     - -54.5
-   * - 6
-     - 53.14
-     - -66.1
-     - -55.2
-   * - 7
-     - 50.97
-     - -63.5
-     - -52.4
-   * - 8
-     - 51.55
-     - -62.9
+     - 50.15
+     - -54.9
      - -53.4
+     - +0.01
+   * - 5
+     - 52.36
+     - -77.2
+     - -53.9
+     - -0.27
+   * - 6
+     - 52.92
+     - -65.1
+     - -54.9
+     - -0.02
+   * - 7
+     - 51.51
+     - -72.6
+     - -52.7
+     - +0.13
+   * - 8
+     - 52.25
+     - -67.8
+     - -54.1
+     - -0.26
 
 ``make mismatch-sndr`` runs the model bench on both rings' own knots from
 each of the 8 fixed-seed mismatch samples at tt_1v80_27c, with each sample's
-own noise estimates. The table above is from that target on commit 0cc1b1d,
-whose logic gave DOUT one clock earlier than the present logic and the same
-codes otherwise, which does not change a spectrum. Every sample meets the
-46 dB SNDR row, the worst being sample 1 at 49.50 dB. The second harmonic
-misses its -56 dBc budget line in sample 1 (-53.6 dBc), where mismatch
-between the rings leaves the even order uncancelled, and meets it in the
-other seven.
+own noise estimates and aperture offset. The table above is from that target
+on commit 4c014f5, whose circuits are those of the present design. Every
+sample meets the 46 dB SNDR row, the worst being sample 4 at 50.15 dB. The
+second harmonic misses its -56 dBc budget line in sample 4 (-54.9 dBc),
+where mismatch between the rings leaves the even order uncancelled, and
+meets it in the other seven. The aperture offset stays within its 0.3 LSB
+row in every sample, with the least margin in sample 5 (-0.27 LSB).
+
+Supply sensitivity
+------------------
+
+``make supply`` measures the knots of gm and both extracted rings at VDD and
+50 mV either side, and gives the output code's shift per 10 mV of supply.
+The corners were run on commit 69de657 and the mismatch samples at
+tt_1v80_27c on commit 4c014f5, both with the present circuits. The generated
+page Supply sensitivity (doc/supply.rst) lists every run.
+
+.. list-table:: Output code shift per 10 mV of supply (LSB)
+   :header-rows: 1
+
+   * - Run
+     - -400 mV
+     - 0 mV
+     - +400 mV
+   * - tt_1v80_27c
+     - -0.370
+     - +0.000
+     - +0.366
+   * - ss_1v62_m40c
+     - -0.463
+     - -0.000
+     - +0.463
+   * - ff_1v98_85c
+     - +0.890
+     - +0.000
+     - -0.891
+   * - 8 mismatch samples, tt_1v80_27c
+     - -0.392 to -0.322
+     - -0.007 to +0.027
+     - +0.313 to +0.397
+
+With matched rings the shift at zero input cancels, and mismatch leaves at
+most 0.027 LSB per 10 mV. At full scale the gain moves with the supply, by
+about 1% per 10 mV at tt and ss. At ff_1v98_85c it moves the other way and
+by 2.4% per 10 mV, because the key of the gain return pair follows the
+supply. Full scale is about 37 LSB.
 
 Test-mode words
 ---------------

@@ -540,9 +540,9 @@ page Supply sensitivity (doc/supply.rst) lists every run.
 
 With matched rings the shift at zero input cancels, and mismatch leaves at
 most 0.027 LSB per 10 mV. At full scale the gain moves with the supply, by
-about 1% per 10 mV at tt and ss. At ff_1v98_85c it moves the other way and
-by 2.4% per 10 mV, because the key of the gain return pair follows the
-supply. Full scale is about 37 LSB.
+0.6% per 10 mV at tt (full-scale code 59 LSB) and 1.2% at ss (39 LSB). At
+ff_1v98_85c it moves the other way and by 2.2% per 10 mV (41 LSB), because
+the key of the gain return pair follows the supply.
 
 Test-mode words
 ---------------

@@ -3,7 +3,7 @@
 Usage: python3 tools/plots.py RUN_FOLDER OUT_FOLDER, where RUN_FOLDER is a
 signoff run's folder (build/signoff/catro) holding spec/dc, spec/model,
 spec/sine and spec/testmode. The SNDR sweep runs the model again on the
-typical corner's knots and noise estimates from that run, and the layout is
+typical corner's knots, noise estimates and aperture offset from that run, and the layout is
 rendered from build/gds/catro_ring.gds, the ring that the run extracted.
 """
 
@@ -102,14 +102,15 @@ def sndr_sweep(run, out, levels_dbfs=(-60, -50, -40, -30, -20, -12, -6, -3, -1))
             codes = simulate_model(image, knots, os.path.join(folder, "codes.txt"), samples=SAMPLES, settle=64,
                                    amplitude=f"{FULL_SCALE * 10 ** (level / 20):.6f}", frequency=f"{frequency:.6f}",
                                    input_noise_uv=printed(text, "input_noise_uv"),
-                                   period_jitter_fs=printed(text, "period_jitter_fs"), seed=1)
+                                   period_jitter_fs=printed(text, "period_jitter_fs"),
+                                   aperture_offset_lsb=printed(text, "aperture_offset_lsb"), seed=1)
             results.append(analyse(codes, frequency)["sndr_db"])
             print(f"{level} dBFS: SNDR {results[-1]:.2f} dB")
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     axes.plot(levels_dbfs, results, "o-")
     axes.set_xlabel("input level (dBFS, 400 mV differential peak)")
     axes.set_ylabel("SNDR over 5 MHz (dB)")
-    axes.set_title("1 MHz input, tt_1v80_27c knots and noise estimates (model)", fontsize=8)
+    axes.set_title("1 MHz input, tt_1v80_27c knots, noise estimates and aperture (model)", fontsize=8)
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(os.path.join(out, "sndr_level.png"))

@@ -12,6 +12,11 @@ STAGES = 15
 RAMP = 10e-9
 PERIODS = 1
 START = re.compile(r"^start_ns = (\S+)\s*$", re.M)
+NOT_STARTED = re.compile(r"^ring .*did not start\s*$", re.M)
+
+
+class NotStarted(WaveError):
+    pass
 
 
 def start_time(log_path):
@@ -22,6 +27,8 @@ def start_time(log_path):
     except OSError as error:
         raise WaveError(f"{log_path}: cannot read the deck's log ({error.strerror})")
     found = START.findall(text)
+    if not found and NOT_STARTED.search(text):
+        raise NotStarted(f"{log_path}: the deck reports a ring that did not start, so no mode can be measured")
     if not found:
         raise WaveError(f"{log_path}: no start_ns, so no ring settled and no mode can be measured")
     try:
@@ -84,7 +91,15 @@ def measure(folder, vdd):
 def main():
     folder = environment("SIGNOFF_DIR")
     vdd = float(environment("SIGNOFF_VDD"))
-    for ring, (mean, low, high, periods) in measure(folder, vdd).items():
+
+    # a ring that did not start is the bench's own verdict, so the mode rows
+    # get no value and fail, and the run itself stands
+    try:
+        results = measure(folder, vdd)
+    except NotStarted as error:
+        print(f"no mode: {error}")
+        return
+    for ring, (mean, low, high, periods) in results.items():
         print(f"ring {ring or 'alone'}: mode figure {mean:.3f} over {periods} periods ({low:.3f} to {high:.3f})")
         if ring:
             figure(f"mode_{ring}", mean)

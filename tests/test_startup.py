@@ -140,8 +140,20 @@ def test_no_start_in_the_log(tmp_path):
     write_run(tmp_path, ring(30 * DELAY), start_ns=None)
     with open(os.path.join(CASES, "no_start.log")) as source, open(tmp_path / "run.log", "w") as log:
         log.write(source.read())
-    with pytest.raises(WaveError, match="no start_ns"):
+    with pytest.raises(startup.NotStarted, match="did not start"):
         startup.measure(tmp_path, synthetic.VDD)
+
+
+def test_script_leaves_no_mode_when_a_ring_did_not_start(tmp_path):
+    write_run(tmp_path, ring(30 * DELAY), start_ns=None)
+    with open(os.path.join(CASES, "no_start.log")) as source, open(tmp_path / "run.log", "w") as log:
+        log.write(source.read())
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
+    result = subprocess.run([sys.executable, "-m", "catro.startup"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode == 0
+    assert "did not start" in result.stdout
+    assert not [line for line in result.stdout.splitlines() if line.startswith("mode")]
 
 
 def test_missing_record(tmp_path):

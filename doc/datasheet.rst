@@ -157,15 +157,15 @@ Performance
 -----------
 
 The table was written by tools/results.py from spec/values.csv of the CI run of
-commit d017886 (bash .ci/run in a clean clone with an empty HOME, 4560 s of
+commit 86002df (bash .ci/run in a clean clone with an empty HOME, 3830 s of
 signoff wall time on 8 cores).
 
 Every row of the specification is listed at each corner with its worst
 figure there. The source column tells what was simulated. "extracted ring"
 means the drawn ring's extracted netlist (capacitance only) with the
 transconductor, samplers and counters on their schematics, "model" the
-real-number model on the knots and noise estimates that the same bench
-measured on that netlist at that corner, "schematic" the counter and sampler
+real-number model on the knots, noise estimates and aperture offset that the
+same bench measured on that netlist at that corner, "schematic" the counter and sampler
 on their schematics with stand-in taps, "logic in Icarus" the RTL, and
 "stock flow" the routed logic. A row of the drawn ring alone is marked
 "ring alone". The logic and flow rows run once, in the last column, and the
@@ -185,44 +185,44 @@ of 8 fixed-seed samples at tt_1v80_27c.
    * - Ring P frequency span between full-scale inputs
      - at least 200 MHz
      - extracted ring
-     - 211.3
-     - 312.2
-     - 372.2
+     - 209.9
+     - 311.5
+     - 215.3
      - 
    * - Ring N frequency span between full-scale inputs
      - at least 200 MHz
      - extracted ring
-     - 211.3
-     - 312.2
-     - 372.2
+     - 209.9
+     - 311.5
+     - 215.3
      - 
    * - Ring P lowest frequency over the full-scale range
      - at least 60 MHz
      - extracted ring
-     - 66.01
-     - 74.65
-     - 67.72
+     - 65.35
+     - 71.09
+     - 226.4
      - 
    * - Ring N lowest frequency over the full-scale range
      - at least 60 MHz
      - extracted ring
-     - 66.01
-     - 74.65
-     - 67.72
+     - 65.35
+     - 71.09
+     - 226.4
      - 
    * - Ring P span, stretch goal (stretch)
      - at least 280 MHz
      - extracted ring
-     - 211.3
-     - 312.2
-     - 372.2
+     - 209.9
+     - 311.5
+     - 215.3
      - 
    * - Ring N span, stretch goal (stretch)
      - at least 280 MHz
      - extracted ring
-     - 211.3
-     - 312.2
-     - 372.2
+     - 209.9
+     - 311.5
+     - 215.3
      - 
    * - Encoded phase against the ring's own tap crossings, every sample, mismatch run
      - at most 2 LSB
@@ -234,30 +234,30 @@ of 8 fixed-seed samples at tt_1v80_27c.
    * - SNDR over 5 MHz, 1 MHz input at -6 dBFS (model)
      - at least 46 dB
      - model
-     - 53.46
-     - 52.27
-     - 40.64
+     - 53.77
+     - 52.1
+     - 50.1
      - 
    * - SNDR at typical, stretch goal (model) (stretch)
      - at least 54 dB
      - model
      - 
-     - 52.27
+     - 52.1
      - 
      - 
    * - Mean code over 32 samples, model against transistors, at each of five DC levels
      - at most 1 LSB
      - extracted ring
-     - 0.09375
-     - 0.125
-     - 0.2188
+     - 0.03125
+     - 0.1875
+     - 0.1562
      - 
    * - Each ring's output code against its own tap crossings, every sample (transistors)
      - at most 4 LSB
      - extracted ring
-     - 2
-     - 2
-     - 2
+     - 1
+     - 1
+     - 1
      - 
    * - Samples flagged as garbled by the encoder (transistors)
      - at most 0
@@ -270,29 +270,29 @@ of 8 fixed-seed samples at tt_1v80_27c.
      - at most 1.5 mA
      - extracted ring
      - 
-     - 1.274
+     - 1.279
      - 
      - 
    * - Each ring's output code against its own tap crossings under a sine input (transistors)
      - at most 4 LSB
      - extracted ring
      - 
-     - 2
+     - 1
      - 
      - 
    * - Both rings oscillating after the supply ramp, from no initial condition
      - at most 100 ns
      - extracted ring
-     - 54.19
-     - 49.39
-     - 49.46
+     - 56.62
+     - 53.2
+     - 47.39
      - 
    * - Test-mode word over a 128-clock window against the edges counted in the same transient
      - at most 1
      - extracted ring
      - 0
      - 0
-     - 0
+     - 1
      - 
    * - Self-checking logic bench around the model, with the encoder cases
      - at most 0
@@ -357,34 +357,55 @@ of 8 fixed-seed samples at tt_1v80_27c.
      - 0.2927
      - 0.2784
      - 
+   * - Falling-tap sampling instant less the rising one, ring P at +0.4 V, tap buffers and flop setup on transistors
+     - at least -0.3, at most 0.3 LSB
+     - extracted ring
+     - -0.1778
+     - 0.04644
+     - 0.1807
+     - 
    * - Third harmonic of the differential tuning at -6 dBFS, from the knots (transistors)
      - at most -52 dBc
      - extracted ring
-     - -57.08
-     - -54.36
-     - -40.75
+     - -57.76
+     - -53.67
+     - -54.21
      - 
    * - Fifth harmonic of the differential tuning at -6 dBFS, from the knots (transistors)
      - at most -52 dBc
      - extracted ring
-     - -85.97
-     - -72.77
-     - -114.6
+     - -86.3
+     - -71.58
+     - -74.86
      - 
    * - Slow ring at +0.4 V in every mismatch sample
      - at least 60 MHz
      - extracted ring
      - 
-     - 68.23
+     - 64.09
      - 
-     -
+     - 
+   * - Each ring after its start from the supply ramp: 15 times the delay from a rise of T0 to the next rise of T2, over the period, which is 1 in the fundamental mode and 3 in the third
+     - at least 0.7, at most 1.5
+     - extracted ring
+     - 0.9688
+     - 0.9734
+     - 0.984
+     - 
    * - Drawn ring alone oscillating after the supply ramp, from no initial condition, at a bench starving current no higher than the least that the transconductor delivers at that corner
      - at most 100 ns
      - ring alone
-     - 77.96
-     - 66.95
-     - 53.07
-     -
+     - 78.43
+     - 71.01
+     - 53.44
+     - 
+   * - Drawn ring alone after its start from the supply ramp: 15 times the delay from a rise of T0 to the next rise of T2, over the period, which is 1 in the fundamental mode and 3 in the third
+     - at least 0.7, at most 1.5
+     - ring alone
+     - 0.9726
+     - 0.9858
+     - 0.9965
+     - 
 
 Rows that are not met stand in the project's pending list with their figures
 and reasons, and are listed under Limitations below.
@@ -409,38 +430,46 @@ estimate overstates the jitter of the running ring (see the design notes).
      - tt_1v80_27c
      - ff_1v98_85c
    * - Transconductor input-referred noise, 10 kHz to 5 MHz (uV rms)
-     - 193.8
-     - 180.2
-     - 169.1
+     - 193.7
+     - 179.8
+     - 298.7
    * - of which the degeneration resistor (uV rms)
      - 29.5
      - 32.3
      - 33.5
    * - Ring period jitter, from one stage (fs rms)
-     - 692
-     - 1688
-     - 3548
+     - 693
+     - 1713
+     - 2054
+   * - Aperture offset, falling less rising taps (LSB, transistors)
+     - -0.18
+     - +0.05
+     - +0.18
    * - Third harmonic of fP - fN from the knots (dBc)
-     - -57.1
-     - -54.4
-     - -40.8
+     - -57.8
+     - -53.7
+     - -54.2
    * - Second and third harmonic of DOUT (dBc)
-     - -78.6 / -56.7
-     - -75.6 / -53.9
-     - -77.2 / -40.7
+     - -76.1 / -57.4
+     - -73.0 / -53.6
+     - -69.9 / -53.7
    * - SNDR over 5 MHz (dB)
-     - 53.46
-     - 52.27
-     - 40.64
+     - 53.77
+     - 52.10
+     - 50.10
 
 The transconductor noise is integrated over its .noise run with the 200 ohm
 sources, and the resistor's share is taken from its own noise sources in
 the same run. The ring jitter is taken from a .noise run of one stage at the
-mid-scale current. At ff_1v98_85c the SNDR is set by the third harmonic of
-the ring's tuning curve, not by noise. The plot of SNDR against input level
-runs the model again on the tt_1v80_27c knots and noise estimates, one
-8192-sample record for each level, so a point can move by a few tenths of a
-dB with the noise draw.
+mid-scale current. The aperture offset is measured on transistors at the
+fastest ring of the corner and the model samples its falling taps that much
+late. At ff_1v98_85c the gain return pair cuts the slope to 61% of what the
+pair alone gives, so every noise source after the load diodes is referred to
+the input through less gain and the input noise rises to 299 uV, which sets
+the SNDR there together with the third harmonic. The plot of SNDR against
+input level runs the model again on the tt_1v80_27c knots, noise estimates
+and aperture offset, one 8192-sample record for each level, so a point can
+move by a few tenths of a dB with the noise draw.
 
 .. image:: sndr_level.png
 
@@ -592,7 +621,7 @@ the advances.
 Layout
 ------
 
-The ring cell (catro_ring, 122.33 um by 35.52 um) is drawn by layout/ring.py
+The ring cell (catro_ring, 122.33 um by 36.36 um, 4447.9 um2) is drawn by layout/ring.py
 and instantiated for both rings. The stages are interleaved (0, 14, 1, 13 ...
 from left to right), so that every stage output drives the same length of
 met2 track, and the starving devices of all stages sit in one row with their
@@ -608,9 +637,8 @@ transconductor, samplers, counters and logic are not drawn.
 Limitations
 -----------
 
-Two rows of the specification are not met, and each stands in the
-project's pending list with its figure. Two stretch rows, which gate
-nothing, are missed as well.
+Every binding row of the specification is met at every corner. Two stretch
+rows, which gate nothing, are missed.
 
 .. list-table::
    :header-rows: 1
@@ -618,34 +646,33 @@ nothing, are missed as well.
    * - Row
      - Figure
      - Cause
-   * - SNDR over 5 MHz at -6 dBFS, at least 46 dB
-     - 40.64 dB at ff_1v98_85c (52.27 at tt, 53.46 at ss)
-     - the third harmonic of the tuning curve at ff
-   * - Third harmonic of the differential tuning, at most -52 dBc
-     - -40.8 dBc at ff_1v98_85c (-54.4 at tt, -57.1 at ss)
-     - the ff ring curve's slope peaks mid-range, and the current span that
-       ss needs for its own span puts that cubic term in band
    * - SNDR at typical, stretch goal of 54 dB
-     - 52.27 dB
+     - 52.10 dB
      - transconductor noise and the third harmonic at tt
    * - Ring span, stretch goal of 280 MHz
-     - 211.3 MHz at ss_1v62_m40c (312.2 at tt, 372.2 at ff)
-     - the ring's gain is lowest at ss, and a wider current range would take
-       ff past 453 MHz
+     - 209.9 MHz at ss_1v62_m40c (311.5 at tt, 215.3 at ff)
+     - the ring's gain is lowest at ss, and the gain return pair cuts the ff
+       slope to hold the ff third harmonic
 
-The attempts on the ring and the transconductor are recorded in the design
-notes. Reaching -52 dBc at ff would need the ff current span to be about 0.6
-of the ss span, or a ring whose ff curve is straight over its range.
+Three rows are met with little or no margin. The encoded phase of the fastest
+ring lags its tap crossings by 2 LSB in mismatch sample 6 (limit 2), from the
+flops' setup. The test-mode word at ff_1v98_85c counted 181 edges of ring P
+against 180 in the transient (limit 1 count), where both ends of the window
+pass a synchronizer. The tuning third harmonic at tt_1v80_27c is -53.7 dBc
+against -52.
 
-At ss transistors with low resistors and capacitors, a crossing outside the
-three corners of the specification, the transconductor's range widens to
-7.5 to 125 uA and the slow ring misses 60 MHz at -0.4 V (Crossings).
+Two crossings outside the three corners of the specification miss a row and
+stand in the project's pending list (Crossings). At ss transistors with low
+resistors and capacitors the transconductor's range widens to 7.5 to 125 uA
+and the slow ring misses 60 MHz at -0.4 V. At ff transistors with high
+resistors and capacitors the span is 187 MHz, because the high degeneration
+and the gain return pair both cut the swing.
 
-The planted circuit fault (ring P's floor mirror in the transconductor ten
-times too wide) is aimed at the SNDR row. Because that row already fails at
-ff_1v98_85c, the sign-off run cannot count its catch, and it stands in the
-pending list. In a design run at tt_1v80_27c it took the SNDR from 52.3 to
-42.1 dB.
+The fast corner's straightness costs noise and supply rejection. At
+ff_1v98_85c the input-referred noise is 299 uV, on the thermal budget line,
+and the gain moves by 2.2% per 10 mV of supply (Supply sensitivity), because
+the key of the gain return pair follows the supply. The zero-input frequency
+at ff is 346 MHz.
 
 The plots were written by tools/plots.py from the run named above, and the
 corner table by tools/results.py from its spec/values.csv. The model and

@@ -29,32 +29,37 @@ The ring is drawn (layout/ring.py), and every converter figure on transistors
 below is on its extracted netlist, with the transconductor, samplers and
 counters on their schematics. signoff marks these rows "on the schematic"
 because of those blocks, and the Source column says what was simulated. SNDR
-comes from the real-number model on the knots and noise estimates that its
-bench measured on that netlist at each corner. Each row gives its worst figure
-over the corners, where it was found and its margin to the limit. The table was
-written by tools/results.py from spec/table.md of the CI run of commit d017886
-(bash .ci/run in a clean clone with an empty HOME, 4560 s of signoff wall time
-on 8 cores). Rows not met stand in signoff/pending, and the datasheet
-(doc/datasheet.rst) gives every row at every corner.
+comes from the real-number model on the knots, noise estimates and aperture
+offset that its bench measured on that netlist at each corner. Each row gives
+its worst figure over the corners, where it was found and its margin to the
+limit. The table was written by tools/results.py from spec/table.md of the CI
+run of commit 86002df (bash .ci/run in a clean clone with an empty HOME, 3830 s
+of signoff wall time on 8 cores). Every binding row is met at every corner,
+and the two stretch rows (SNDR of 54 dB at tt, span of 280 MHz) are missed.
+That run failed on one planted fault, because the start-up
+bench's mode script voided the runs in which the fault stopped the rings,
+which commit 99aec87 mends without changing a figure. Crossings outside the
+three corners that still miss a row stand in signoff/pending, and the
+datasheet (doc/datasheet.rst) gives every row at every corner.
 
 | Row | Limit | Worst | Unit | Where | Source | Margin | Status |
 |---|---|---|---|---|---|---|---|
-| Ring P frequency span between full-scale inputs | at least 200 | 211.26 | MHz | ss_1v62_m40c | extracted ring | +11.3 MHz (+6%) | met on the schematic |
-| Ring N frequency span between full-scale inputs | at least 200 | 211.26 | MHz | ss_1v62_m40c | extracted ring | +11.3 MHz (+6%) | met on the schematic |
-| Ring P lowest frequency over the full-scale range | at least 60 | 66.01 | MHz | ss_1v62_m40c | extracted ring | +6.01 MHz (+10%) | met on the schematic |
-| Ring N lowest frequency over the full-scale range | at least 60 | 66.01 | MHz | ss_1v62_m40c | extracted ring | +6.01 MHz (+10%) | met on the schematic |
-| Ring P span, stretch goal | at least 280 | 211.26 | MHz | ss_1v62_m40c | extracted ring | -68.7 MHz (-25%) | missed on the schematic (stretch) |
-| Ring N span, stretch goal | at least 280 | 211.26 | MHz | ss_1v62_m40c | extracted ring | -68.7 MHz (-25%) | missed on the schematic (stretch) |
-| Encoded phase against the ring's own tap crossings, every sample, mismatch run | at most 2 | 2 | LSB | tt_1v80_27c vdiff=0.4 sample 1 | extracted ring | +0 LSB (+0%) | met on the schematic |
-| SNDR over 5 MHz, 1 MHz input at -6 dBFS (model) | at least 46 | 40.641 | dB | ff_1v98_85c | model | -5.36 dB (-12%) | missed on the schematic |
-| SNDR at typical, stretch goal (model) | at least 54 | 52.267 | dB | tt_1v80_27c | model | -1.73 dB (-3%) | missed on the schematic (stretch) |
-| Mean code over 32 samples, model against transistors, at each of five DC levels | at most 1 | 0.21875 | LSB | ff_1v98_85c | extracted ring | +0.781 LSB (+78%) | met on the schematic |
-| Each ring's output code against its own tap crossings, every sample (transistors) | at most 4 | 2 | LSB | tt_1v80_27c | extracted ring | +2 LSB (+50%) | met on the schematic |
+| Ring P frequency span between full-scale inputs | at least 200 | 209.89 | MHz | ss_1v62_m40c | extracted ring | +9.89 MHz (+5%) | met on the schematic |
+| Ring N frequency span between full-scale inputs | at least 200 | 209.89 | MHz | ss_1v62_m40c | extracted ring | +9.89 MHz (+5%) | met on the schematic |
+| Ring P lowest frequency over the full-scale range | at least 60 | 65.35 | MHz | ss_1v62_m40c | extracted ring | +5.35 MHz (+9%) | met on the schematic |
+| Ring N lowest frequency over the full-scale range | at least 60 | 65.35 | MHz | ss_1v62_m40c | extracted ring | +5.35 MHz (+9%) | met on the schematic |
+| Ring P span, stretch goal | at least 280 | 209.89 | MHz | ss_1v62_m40c | extracted ring | -70.1 MHz (-25%) | missed on the schematic (stretch) |
+| Ring N span, stretch goal | at least 280 | 209.89 | MHz | ss_1v62_m40c | extracted ring | -70.1 MHz (-25%) | missed on the schematic (stretch) |
+| Encoded phase against the ring's own tap crossings, every sample, mismatch run | at most 2 | 2 | LSB | tt_1v80_27c vdiff=0.4 sample 6 | extracted ring | +0 LSB (+0%) | met on the schematic |
+| SNDR over 5 MHz, 1 MHz input at -6 dBFS (model) | at least 46 | 50.097 | dB | ff_1v98_85c | model | +4.1 dB (+9%) | met on the schematic |
+| SNDR at typical, stretch goal (model) | at least 54 | 52.099 | dB | tt_1v80_27c | model | -1.9 dB (-4%) | missed on the schematic (stretch) |
+| Mean code over 32 samples, model against transistors, at each of five DC levels | at most 1 | 0.1875 | LSB | tt_1v80_27c | extracted ring | +0.812 LSB (+81%) | met on the schematic |
+| Each ring's output code against its own tap crossings, every sample (transistors) | at most 4 | 1 | LSB | tt_1v80_27c | extracted ring | +3 LSB (+75%) | met on the schematic |
 | Samples flagged as garbled by the encoder (transistors) | at most 0 | 0 |  | tt_1v80_27c | extracted ring | +0 | met on the schematic |
-| Supply current of transconductor, rings, buffers, samplers and counters | at most 1.5 | 1.2742 | mA | tt_1v80_27c | extracted ring | +0.226 mA (+15%) | met on the schematic |
-| Each ring's output code against its own tap crossings under a sine input (transistors) | at most 4 | 2 | LSB | tt_1v80_27c | extracted ring | +2 LSB (+50%) | met on the schematic |
-| Both rings oscillating after the supply ramp, from no initial condition | at most 100 | 54.189 | ns | ss_1v62_m40c | extracted ring | +45.8 ns (+46%) | met on the schematic |
-| Test-mode word over a 128-clock window against the edges counted in the same transient | at most 1 | 0 |  | tt_1v80_27c | extracted ring | +1 (+100%) | met on the schematic |
+| Supply current of transconductor, rings, buffers, samplers and counters | at most 1.5 | 1.2792 | mA | tt_1v80_27c | extracted ring | +0.221 mA (+15%) | met on the schematic |
+| Each ring's output code against its own tap crossings under a sine input (transistors) | at most 4 | 1 | LSB | tt_1v80_27c | extracted ring | +3 LSB (+75%) | met on the schematic |
+| Both rings oscillating after the supply ramp, from no initial condition | at most 100 | 56.617 | ns | ss_1v62_m40c | extracted ring | +43.4 ns (+43%) | met on the schematic |
+| Test-mode word over a 128-clock window against the edges counted in the same transient | at most 1 | 1 |  | ff_1v98_85c | extracted ring | +0 (+0%) | met on the schematic |
 | Self-checking logic bench around the model, with the encoder cases | at most 0 | 0 |  | one run | logic in Icarus | +0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | one run | logic in Icarus | +0 | met |
 | Routing violations after the stock OpenROAD flow | at most 0 | 0 |  | one run | stock flow | +0 | met |
@@ -64,13 +69,16 @@ on 8 cores). Rows not met stand in signoff/pending, and the datasheet
 | Hold slack at the fast corner with a 5% derate | at least 0 | 0.1122 | ns | one run | stock flow | +0.112 ns | met |
 | Stale window of the sampled Gray count after the rising crossing of T0, fastest ring of the corner | at least 0, at most 6 | 0.75465 | LSB | ff_1v98_85c | schematic | +0.755 LSB | met on the schematic |
 | Delay of the sampled flag after the rising crossing of T5, fastest ring of the corner | at least -1, at most 6 | 0.16989 | LSB | ss_1v62_m40c | schematic | +1.17 LSB (+117%) | met on the schematic |
-| Third harmonic of the differential tuning at -6 dBFS, from the knots (transistors) | at most -52 | -40.752 | dBc | ff_1v98_85c | extracted ring | -11.2 dBc (-22%) | missed on the schematic |
-| Fifth harmonic of the differential tuning at -6 dBFS, from the knots (transistors) | at most -52 | -72.766 | dBc | tt_1v80_27c | extracted ring | +20.8 dBc (+40%) | met on the schematic |
-| Slow ring at +0.4 V in every mismatch sample | at least 60 | 68.226 | MHz | tt_1v80_27c vdiff=0.4 sample 6 | extracted ring | +8.23 MHz (+14%) | met on the schematic |
-| Drawn ring alone oscillating after the supply ramp, from no initial condition, at a bench starving current no higher than the least that the transconductor delivers at that corner | at most 100 | 77.964 | ns | ss_1v62_m40c | ring alone | +22 ns (+22%) | met |
+| Falling-tap sampling instant less the rising one, ring P at +0.4 V, tap buffers and flop setup on transistors | at least -0.3, at most 0.3 | 0.1807 | LSB | ff_1v98_85c | extracted ring | +0.119 LSB (+40%) | met on the schematic |
+| Third harmonic of the differential tuning at -6 dBFS, from the knots (transistors) | at most -52 | -53.674 | dBc | tt_1v80_27c | extracted ring | +1.67 dBc (+3%) | met on the schematic |
+| Fifth harmonic of the differential tuning at -6 dBFS, from the knots (transistors) | at most -52 | -71.585 | dBc | tt_1v80_27c | extracted ring | +19.6 dBc (+38%) | met on the schematic |
+| Slow ring at +0.4 V in every mismatch sample | at least 60 | 64.086 | MHz | tt_1v80_27c vdiff=0.4 sample 6 | extracted ring | +4.09 MHz (+7%) | met on the schematic |
+| Each ring after its start from the supply ramp: 15 times the delay from a rise of T0 to the next rise of T2, over the period, which is 1 in the fundamental mode and 3 in the third | at least 0.7, at most 1.5 | 0.96885 |  | ss_1v62_m40c | extracted ring | +0.269 (+38%) | met on the schematic |
+| Drawn ring alone oscillating after the supply ramp, from no initial condition, at a bench starving current no higher than the least that the transconductor delivers at that corner | at most 100 | 78.425 | ns | ss_1v62_m40c | ring alone | +21.6 ns (+22%) | met |
+| Drawn ring alone after its start from the supply ramp: 15 times the delay from a rise of T0 to the next rise of T2, over the period, which is 1 in the fundamental mode and 3 in the third | at least 0.7, at most 1.5 | 0.9726 |  | ss_1v62_m40c | ring alone | +0.273 (+39%) | met |
 
-The last row is the drawn ring alone (signoff/ring.toml), which also passes
-DRC in the kit's KLayout deck and Magic's full rules and matches its
+The last two rows are the drawn ring alone (signoff/ring.toml), which also
+passes DRC in the kit's KLayout deck and Magic's full rules and matches its
 schematic in LVS.
 
 ![SNDR against input level at tt_1v80_27c (model)](doc/sndr_level.png)

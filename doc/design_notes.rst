@@ -1470,3 +1470,19 @@ transconductor (Gain return keyed to the fast corner), which reaches
 misses the budget at ff and leaves the ss span 2% of margin. The ring, its
 layout and its rail contacts are therefore as before, and C1 stays a
 recorded attempt of its own kind.
+
+Start-up fault voided by the mode script
+----------------------------------------
+
+The CI run of commit 86002df met every row but failed its fault check: the
+reference-filter fault, which keeps the rings starved past the end of the
+start-up run, was not counted, because no item of ring_startup went from pass
+to fail. The start-up deck printed that a ring did not start, and the mode
+script then exited with an error, which voided the run instead of leaving its
+rows without a value. The script now treats the deck's own report of a ring
+that did not start as a result, prints no mode and lets both rows fail, while
+a log with neither a start nor that report still fails the script. A design
+run of the fault at ss_1v62_m40c then left ring_startup and startup_mode
+without a value and no error. At ff_1v98_85c the faulted rings start, because
+the key of the gain return pair does not depend on IREF, so the fault is
+caught at tt and ss.

@@ -1484,5 +1484,5 @@ that did not start as a result, prints no mode and lets both rows fail, while
 a log with neither a start nor that report still fails the script. A design
 run of the fault at ss_1v62_m40c then left ring_startup and startup_mode
 without a value and no error. At ff_1v98_85c the faulted rings start, because
-the key of the gain return pair does not depend on IREF, so the fault is
-caught at tt and ss.
+without IREF the key loses its offset and its whole floor copy feeds the
+return pair and the load diodes, so the fault is caught at tt and ss.

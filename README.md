@@ -38,7 +38,7 @@ of signoff wall time on 8 cores). Every binding row is met at every corner,
 and the two stretch rows (SNDR of 54 dB at tt, span of 280 MHz) are missed.
 That run failed on one planted fault, because the start-up
 bench's mode script voided the runs in which the fault stopped the rings,
-which commit 99aec87 mends without changing a figure. Crossings outside the
+which commit 99aec87 mends. The CI run of 99aec87 (4465 s of signoff wall time) printed the same figures and ended SIGNOFF PASS for both configurations. Crossings outside the
 three corners that still miss a row stand in signoff/pending, and the
 datasheet (doc/datasheet.rst) gives every row at every corner.
 

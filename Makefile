@@ -6,7 +6,7 @@ PYTHON ?= python3
 # so six jobs keep the run inside 24 GB
 JOBS ?= 6
 
-.PHONY: all sim test unit deps crossings mismatch-sndr supply clean
+.PHONY: all sim test unit deps crossings mismatch-sndr supply pvt clean
 
 all: rtl
 
@@ -30,6 +30,11 @@ test: unit rtl layout
 
 crossings: rtl layout
 	$(PYTHON) tools/crossings.py
+
+# the model bench at the 45 points of the operating-range grid, outside CI
+PVT_JOBS ?= 4
+pvt: rtl layout
+	$(PYTHON) tools/pvt.py --jobs $(PVT_JOBS)
 
 clean:
 	rm -rf build spec

@@ -50,103 +50,41 @@ XFN TFN VSS VDD VSS VSS VDD VDD QFN sky130_fd_sc_hd__dfrtp_1
 + v(xrn.n5)={vdd} v(xrn.n6)={0} v(xrn.n7)={vdd} v(xrn.n8)={0} v(xrn.n9)={vdd}
 + v(xrn.n10)={0} v(xrn.n11)={vdd} v(xrn.n12)={0} v(xrn.n13)={vdd} v(xrn.n14)={0}
 
-.save v(vdd) v(tp0) v(tn0) i(vsp) i(vsn)
+.save v(vdd) i(vsp) i(vsn)
+.save v(tp0) v(tp1) v(tp2) v(tp3) v(tp4) v(tp5) v(tp6) v(tp7) v(tp8) v(tp9) v(tp10) v(tp11) v(tp12) v(tp13) v(tp14)
+.save v(tn0) v(tn1) v(tn2) v(tn3) v(tn4) v(tn5) v(tn6) v(tn7) v(tn8) v(tn9) v(tn10) v(tn11) v(tn12) v(tn13) v(tn14)
 
 .control
 set num_threads=1
-set failed = 0
+set wr_singlescale
+set wr_vecnames
 
-* each run settles 10 ns, then times one T0 period of each ring, so 60 MHz still fits in 45 ns
+* each run settles 10 ns, and catro.span times each ring from all 30 tap crossings a period
+* after that, so 35 ns still give a figure at 30 MHz
 * step check at tt: span 300.8 and 299.7 MHz, fmin 71.64 and 71.61 MHz at 5 ps and 20 ps
 * vdiff plus
 alter VINP dc = 1.1
 alter VINN dc = 0.7
 tran 20p 45n
-let half = mean(v(vdd)) / 2
-let pa = -1
-let pb = -1
-let na = -1
-let nb = -1
-meas tran pa when v(tp0)=$&half rise=1 td=10n
-meas tran pb when v(tp0)=$&half rise=2 td=10n
-meas tran na when v(tn0)=$&half rise=1 td=10n
-meas tran nb when v(tn0)=$&half rise=2 td=10n
-if pa > 0 and pb > pa and na > 0 and nb > na
-  let fp = 1 / (pb - pa) / 1e6
-  let fn = 1 / (nb - na) / 1e6
-  set fp_plus = "$&fp"
-  set fn_plus = "$&fn"
-  meas tran in_least avg i(vsn) from=10n
-  let in_least = in_least * 1e6
-  set in_least = "$&in_least"
-else
-  set failed = 1
-  echo "ring did not settle at vdiff plus"
-end
+wrdata span_plus.txt tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14
+meas tran in_least avg i(vsn) from=10n
+let in_least = in_least * 1e6
+echo "ictl_least_n_ua = $&in_least"
 
 * vdiff minus
 alter VINP dc = 0.7
 alter VINN dc = 1.1
 tran 20p 45n
-let half = mean(v(vdd)) / 2
-let pa = -1
-let pb = -1
-let na = -1
-let nb = -1
-meas tran pa when v(tp0)=$&half rise=1 td=10n
-meas tran pb when v(tp0)=$&half rise=2 td=10n
-meas tran na when v(tn0)=$&half rise=1 td=10n
-meas tran nb when v(tn0)=$&half rise=2 td=10n
-if pa > 0 and pb > pa and na > 0 and nb > na
-  let fp = 1 / (pb - pa) / 1e6
-  let fn = 1 / (nb - na) / 1e6
-  set fp_minus = "$&fp"
-  set fn_minus = "$&fn"
-  meas tran ip_least avg i(vsp) from=10n
-  let ip_least = ip_least * 1e6
-  set ip_least = "$&ip_least"
-else
-  set failed = 1
-  echo "ring did not settle at vdiff minus"
-end
+wrdata span_minus.txt tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14
+meas tran ip_least avg i(vsp) from=10n
+let ip_least = ip_least * 1e6
+echo "ictl_least_p_ua = $&ip_least"
 
 * vdiff zero
 alter VINP dc = 0.9
 alter VINN dc = 0.9
 tran 20p 25n
-let half = mean(v(vdd)) / 2
-let pa = -1
-let pb = -1
-let na = -1
-let nb = -1
-meas tran pa when v(tp0)=$&half rise=1 td=10n
-meas tran pb when v(tp0)=$&half rise=2 td=10n
-meas tran na when v(tn0)=$&half rise=1 td=10n
-meas tran nb when v(tn0)=$&half rise=2 td=10n
-if pa > 0 and pb > pa and na > 0 and nb > na
-  let fp = 1 / (pb - pa) / 1e6
-  let fn = 1 / (nb - na) / 1e6
-  set fp_zero = "$&fp"
-  set fn_zero = "$&fn"
-else
-  set failed = 1
-  echo "ring did not settle at vdiff zero"
-end
-
-if $failed = 0
-  let span_p = $fp_plus - $fp_minus
-  let span_n = $fn_minus - $fn_plus
-  echo "span_p_mhz = $&span_p"
-  echo "span_n_mhz = $&span_n"
-  echo "fmin_p_mhz = $fp_minus"
-  echo "fmin_n_mhz = $fn_plus"
-  echo "fmax_p_mhz = $fp_plus"
-  echo "fmax_n_mhz = $fn_minus"
-  echo "f0_p_mhz = $fp_zero"
-  echo "f0_n_mhz = $fn_zero"
-  echo "ictl_least_p_ua = $ip_least"
-  echo "ictl_least_n_ua = $in_least"
-end
+wrdata span_zero.txt tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14
 rusage everything
 .endc
 

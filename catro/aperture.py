@@ -1,4 +1,4 @@
-"""Aperture offset of falling against rising taps, at the fastest ring of a corner, on transistors."""
+"""Aperture offset of falling against rising taps, at the fastest and the slowest ring of a corner, on transistors."""
 
 import os
 import re
@@ -13,8 +13,14 @@ TAPS = 15
 PHASES = 30
 FASTEST_INPUT = 0.4
 SETTLE = 12e-9
-STOP = 26e-9
 STEP = "5p"
+
+# ring P at each end of its range: the input, and a window after settling that
+# holds two periods of the fastest ring at 30 LSB a sample, or of a 60 MHz ring
+ENDS = {
+    "fast": (FASTEST_INPUT, 14e-9),
+    "slow": (-FASTEST_INPUT, 2 / 60e6 + 1e-9),
+}
 
 # the flop's search window around the clock, and its steps (0.12 ps at the end)
 SEARCH_EARLY = 300e-12
@@ -24,17 +30,18 @@ SEARCH_STEPS = 12
 SETUP = re.compile(r"^\s*(setup_(?:rise|fall)_ps|bracket_(?:rise|fall))\s*=\s*(\S+)", re.M)
 
 
-def ring_deck(header, netlist, vdd):
-    """gm at the top input, ring P on its sampler, ring N's current into a diode like the ring's own."""
+def ring_deck(header, netlist, vdd, level, stop, out):
+    """gm at one input, ring P on its sampler, ring N's current into a diode like the ring's own."""
     ic = " ".join(f"v(xring.n{k})={0 if k % 2 == 0 else vdd}" for k in range(TAPS))
     taps = " ".join(f"t{k}" for k in range(TAPS))
+    nodes = " ".join(f"xring.n{k}" for k in range(TAPS))
     return "\n".join([
-        "* catro tap crossings at the fastest ring",
+        f"* catro tap crossings at {level:+.1f} V",
         f".include {header}",
         f".include {netlist}",
         f"vdd vdd 0 {vdd}",
-        f"vinp inp_source 0 {0.9 + FASTEST_INPUT / 2:.4f}",
-        f"vinn inn_source 0 {0.9 - FASTEST_INPUT / 2:.4f}",
+        f"vinp inp_source 0 {0.9 + level / 2:.4f}",
+        f"vinn inn_source 0 {0.9 - level / 2:.4f}",
         "rinp inp_source inp 200",
         "rinn inn_source inn 200",
         "iref vdd iref 10u",
@@ -48,17 +55,26 @@ def ring_deck(header, netlist, vdd):
         "xctf tf 0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6",
         f".ic {ic}",
         # step check at tt: offsets within 0.01 LSB of a 2 ps run
-        f".tran {STEP} {STOP:.4e}",
+        f".tran {STEP} {stop:.4e}",
         ".save " + " ".join(f"v(t{k})" for k in range(TAPS)),
+        ".save " + " ".join(f"v(xring.n{k})" for k in range(TAPS)),
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
         "rusage everything",
-        "wrdata taps.txt " + taps,
+        f"wrdata {out} {taps} {nodes}",
         ".endc",
         ".end", ""])
+
+
+def ring_nodes(table):
+    """The ring's own stage outputs under the tap names, so the tap functions time them too."""
+    missing = [f"xring.n{k}" for k in range(TAPS) if f"xring.n{k}" not in table]
+    if missing:
+        raise WaveError(f"the tap table has no {', '.join(missing)}")
+    return {"time": table["time"], **{f"t{k}": table[f"xring.n{k}"] for k in range(TAPS)}}
 
 
 def flop_deck(header, netlist, vdd, rise_s, fall_s):
@@ -252,19 +268,36 @@ def offset_lsb(buffer_s, setup_rise_s, setup_fall_s, period_s):
     return (buffer_s + setup_fall_s - setup_rise_s) / (period_s / PHASES)
 
 
-def measure(folder, simulate, header, netlist, vdd):
-    """Both decks in turn, as the flop's D edges take the taps' slews. Figures in a dict."""
-    simulate(folder, "aperture_taps", ring_deck(header, netlist, vdd))
-    table = read_table(os.path.join(folder, "taps.txt"))
+def measure(folder, simulate, header, netlist, vdd, end="fast"):
+    """Both decks in turn at one end of ring P's range, as the flop's D edges take the taps' slews.
+
+    The offset splits into the ring's own alternation (its stage outputs at
+    mid-supply), what the tap buffers add to it, and the flop's setup for a
+    falling D less that for a rising D. Figures in a dict, offsets in LSB.
+    """
+    if end not in ENDS:
+        raise WaveError(f"no ring end '{end}', only {', '.join(ENDS)}")
+    level, window = ENDS[end]
+    taps_file = f"taps_{end}.txt"
+    simulate(folder, f"aperture_taps_{end}", ring_deck(header, netlist, vdd, level, SETTLE + window, taps_file))
+    table = read_table(os.path.join(folder, taps_file))
     buffer_s, period_s = tap_offset(*tap_crossings(table, vdd))
+    ring_s, _ = tap_offset(*tap_crossings(ring_nodes(table), vdd))
     rise_s, fall_s = tap_slews(table, vdd)
 
-    simulate(folder, "aperture_flop", flop_deck(header, netlist, vdd, rise_s, fall_s))
-    with open(os.path.join(folder, "aperture_flop.log")) as handle:
-        setup_rise_s, setup_fall_s = read_setups(handle.read())
+    name = f"aperture_flop_{end}"
+    simulate(folder, name, flop_deck(header, netlist, vdd, rise_s, fall_s))
+    try:
+        with open(os.path.join(folder, f"{name}.log")) as handle:
+            setup_rise_s, setup_fall_s = read_setups(handle.read())
+    except OSError as error:
+        raise WaveError(f"{name}.log: {error.strerror}")
+    grid = period_s / PHASES
     return {
         "frequency_mhz": 1e-6 / period_s,
-        "buffer_lsb": buffer_s / (period_s / PHASES),
+        "ring_lsb": ring_s / grid,
+        "buffer_lsb": (buffer_s - ring_s) / grid,
+        "setup_lsb": (setup_fall_s - setup_rise_s) / grid,
         "setup_rise_ps": setup_rise_s * 1e12,
         "setup_fall_ps": setup_fall_s * 1e12,
         "rise_ps": rise_s * 1e12,
@@ -275,10 +308,11 @@ def measure(folder, simulate, header, netlist, vdd):
 
 def main():
     folder = environment("SIGNOFF_DIR")
-    result = measure(folder, simulate, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
-                     float(environment("SIGNOFF_VDD")))
-    for name, value in result.items():
-        figure(name, value)
+    for end in ENDS:
+        result = measure(folder, simulate, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
+                         float(environment("SIGNOFF_VDD")), end)
+        for name, value in result.items():
+            figure(f"{end}_{name}", value)
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ from .icarus import build, simulate_model
 from .converter import code_error, core_names, garbled_count, mean_current_ma, odd_phase_share, ring_samples
 from .report import environment, figure, run
 from .tuning import differential, harmonics, write_knots
-from .waves import WaveError, crossings, read_table
+from .waves import WaveError, read_table, ring_frequency
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT_CELL = re.compile(r"\b(sky130_fd_sc_hd__\w+)")
@@ -127,7 +127,7 @@ def knot_deck(header, netlist):
         inline(os.path.join(benches, "tap_loads.inc")),
         inline(os.path.join(benches, "clock_loads.inc")),
         f".tran {STEP} {len(KNOTS) * KNOT_DWELL:.4e}",
-        ".save v(t_p0) v(t_n0)",
+        ".save " + " ".join(f"v(t_{ring}{k})" for ring in "pn" for k in range(15)),
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -135,7 +135,7 @@ def knot_deck(header, netlist):
         "run",
         "rusage everything",
         "linearize",
-        "wrdata staircase.txt t_p0 t_n0",
+        "wrdata staircase.txt " + " ".join(f"t_{ring}{k}" for ring in "pn" for k in range(15)),
         ".endc",
         ".end", ""])
 
@@ -153,20 +153,21 @@ def simulate(folder, name, text):
 
 
 def knot_frequencies(table, vdd):
-    """Mean frequency of each ring's T0 after the settling part of each dwell.
-
-    35 ns hold two periods of a 60 MHz ring.
-    """
+    """Mean frequency of each ring after the settling part of each dwell, from all 30 tap crossings a period."""
     rows = []
     for index, level in enumerate(KNOTS):
         low, high = index * KNOT_DWELL + KNOT_SETTLE, (index + 1) * KNOT_DWELL
         row = [level]
         for ring in ("p", "n"):
-            rises = crossings(table["time"], table[f"tap_{ring}0"], vdd / 2, "rise")
-            rises = rises[(rises >= low) & (rises <= high)]
-            if len(rises) < 2:
-                raise WaveError(f"ring {ring} has fewer than two rising edges at {level} V")
-            row.append((len(rises) - 1) / (rises[-1] - rises[0]) / 1e6)
+            names = [f"tap_{ring}{k}" for k in range(15)]
+            missing = [name for name in names if name not in table]
+            if missing:
+                raise WaveError(f"the staircase table has no {', '.join(missing)}")
+            try:
+                frequency = ring_frequency(table["time"], [table[name] for name in names], vdd / 2, low, high)
+            except WaveError as error:
+                raise WaveError(f"ring {ring} at {level:+.1f} V: {error}")
+            row.append(frequency / 1e6)
         rows.append(row)
     return rows
 

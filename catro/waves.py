@@ -82,3 +82,23 @@ def bus(table, prefix, width, instants, level, signed=False):
     if signed:
         total = np.where(total >= 1 << (width - 1), total - (1 << width), total)
     return total
+
+
+def ring_frequency(time, taps, level, low, high):
+    """Ring frequency from the crossings of all its taps inside [low, high].
+
+    Every tap crosses twice a period, so the 15 taps of a ring give 30 events
+    a period and a ring of 30 MHz still gives a figure in a 35 ns window. An
+    even number of intervals is kept, because rising and falling taps can sit
+    unevenly on the period.
+    """
+    if len(taps) == 0:
+        raise WaveError("no taps to time the ring by")
+    events = np.sort(np.concatenate([crossings(time, value, level, "both") for value in taps]))
+    events = events[(events >= low) & (events <= high)]
+    intervals = len(events) - 1
+    intervals -= intervals % 2
+    if intervals < 2:
+        raise WaveError(f"{len(events)} tap crossings between {low * 1e9:.1f} and {high * 1e9:.1f} ns, "
+                        f"the ring has stopped or runs below {1e-6 / (high - low) * 3 / (2 * len(taps)):.1f} MHz")
+    return intervals / (events[intervals] - events[0]) / (2 * len(taps))

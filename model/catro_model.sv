@@ -40,8 +40,12 @@ module catro_model_rings #(
   int  step_samples = 0;
 
   // falling taps seen this many LSB after their place on the ring, measured
-  // on transistors
+  // on transistors at the fastest and the slowest ring and taken in between
+  // by the ring's frequency
   real aperture_offset_lsb = 0.0;
+  real aperture_fast_mhz = 0.0;
+  real aperture_slow_lsb = 0.0;
+  real aperture_slow_mhz = 0.0;
 
   // noise estimates
   real input_noise_uv = 0.0;
@@ -108,16 +112,26 @@ module catro_model_rings #(
     return word;
   endfunction
 
+  // offset at a ring frequency in MHz, held at the measured value beyond either end
+  function automatic real aperture_at(input real f_mhz);
+    if (aperture_slow_mhz <= 0.0 || aperture_fast_mhz <= aperture_slow_mhz || f_mhz >= aperture_fast_mhz)
+      return aperture_offset_lsb;
+    if (f_mhz <= aperture_slow_mhz)
+      return aperture_slow_lsb;
+    return aperture_slow_lsb + (aperture_offset_lsb - aperture_slow_lsb)
+           * (f_mhz - aperture_slow_mhz) / (aperture_fast_mhz - aperture_slow_mhz);
+  endfunction
+
   // Tap events seen at a phase in ring periods. Even events are rising taps
-  // and odd ones falling taps, which arrive aperture_offset_lsb late.
-  function automatic longint seen_events(input real phase);
+  // and odd ones falling taps, which arrive the given offset late.
+  function automatic longint seen_events(input real phase, input real offset_lsb);
     real    events;
     longint last;
     events = 30.0 * phase;
     last = longint'($floor(events));
-    if (last[0] && events - last < aperture_offset_lsb)
+    if (last[0] && events - last < offset_lsb)
       return last - 1;
-    if (!last[0] && events - last >= 1.0 + aperture_offset_lsb)
+    if (!last[0] && events - last >= 1.0 + offset_lsb)
       return last + 1;
     return last;
   endfunction
@@ -177,8 +191,16 @@ module catro_model_rings #(
     void'($value$plusargs("offset=%f", offset));
     void'($value$plusargs("step_samples=%d", step_samples));
     void'($value$plusargs("aperture_offset_lsb=%f", aperture_offset_lsb));
+    void'($value$plusargs("aperture_fast_mhz=%f", aperture_fast_mhz));
+    void'($value$plusargs("aperture_slow_lsb=%f", aperture_slow_lsb));
+    void'($value$plusargs("aperture_slow_mhz=%f", aperture_slow_mhz));
     if (aperture_offset_lsb <= -1.0 || aperture_offset_lsb >= 1.0)
       $fatal(1, "model: an aperture offset of %f LSB would reorder the taps", aperture_offset_lsb);
+    if (aperture_slow_lsb <= -1.0 || aperture_slow_lsb >= 1.0)
+      $fatal(1, "model: an aperture offset of %f LSB would reorder the taps", aperture_slow_lsb);
+    if (aperture_slow_mhz > 0.0 && aperture_fast_mhz <= aperture_slow_mhz)
+      $fatal(1, "model: the aperture's fast ring (%f MHz) must be faster than its slow one (%f MHz)",
+             aperture_fast_mhz, aperture_slow_mhz);
     void'($value$plusargs("input_noise_uv=%f", input_noise_uv));
     void'($value$plusargs("period_jitter_fs=%f", period_jitter_fs));
     void'($value$plusargs("seed=%d", seed_input));
@@ -268,8 +290,8 @@ module catro_model_rings #(
   // samplers and the counters' sample flops
   always @(posedge clk) begin
     integrate($realtime);
-    events_p = seen_events(phase_p);
-    events_n = seen_events(phase_n);
+    events_p = seen_events(phase_p, aperture_at(tuning(source($realtime), 1'b0)));
+    events_n = seen_events(phase_n, aperture_at(tuning(source($realtime), 1'b1)));
     if (en != en_seen) begin
       en_seen = en;
       en_cycle_p = events_p / 30;

@@ -6,6 +6,8 @@ import pytest
 from catro import aperture
 from catro.waves import WaveError
 
+import synthetic
+
 CASES = os.path.join(os.path.dirname(__file__), "cases", "aperture")
 PERIOD = 2.6e-9
 GRID = PERIOD / 30
@@ -123,3 +125,80 @@ def test_crossings_and_slews_from_a_table():
 def test_missing_tap_column_is_named():
     with pytest.raises(WaveError, match="no t14"):
         aperture.tap_crossings({"time": np.arange(3.0), **{f"t{k}": np.zeros(3) for k in range(14)}}, 1.8)
+
+
+def ring_table(time, late_lsb, start=1e-9, ramp_lsb=0.2):
+    """15 taps whose falling crossings come late_lsb after their place, T0 rising at start."""
+    columns = {}
+    cycles = int((time[-1] - start) / PERIOD) + 2
+    for k in range(15):
+        knots_t, knots_v = [time[0]], [1.8 if k % 2 else 0.0]
+        level = knots_v[0]
+        for cycle in range(cycles):
+            for n in sorted((k, k + 15)):
+                edge = start + (cycle * 30 + n) * GRID + (late_lsb * GRID if n % 2 else 0.0)
+                target = 1.8 if n % 2 == 0 else 0.0
+                knots_t += [edge - ramp_lsb * GRID / 2, edge + ramp_lsb * GRID / 2]
+                knots_v += [level, target]
+                level = target
+        columns[k] = np.interp(time, knots_t, knots_v)
+    return columns
+
+
+def fake_simulator(tap_late, node_late, flop_log):
+    """Writes what the two aperture decks would write, with known offsets."""
+    def simulate(folder, name, deck):
+        if name.startswith("aperture_taps_"):
+            out = deck.split("wrdata ")[1].split()[0]
+            time = np.arange(0.0, 20e-9 if "fast" in name else 50e-9, 2e-12)
+            taps, nodes = ring_table(time, tap_late), ring_table(time, node_late)
+            table = {"time": time, **{f"t{k}": taps[k] for k in range(15)},
+                     **{f"xring.n{k}": nodes[k] for k in range(15)}}
+            synthetic.write(table, os.path.join(folder, out))
+        elif name.startswith("aperture_flop_"):
+            if flop_log is not None:
+                with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+                    handle.write(case(flop_log))
+        else:
+            raise AssertionError(f"unexpected deck {name}")
+    return simulate
+
+
+def test_measure_splits_ring_buffers_and_setup(tmp_path):
+    result = aperture.measure(str(tmp_path), fake_simulator(0.3, 0.1, "flop_tt.log"), "header", "netlist", 1.8,
+                              "slow")
+    setup = (63.7329e-12 - 30.2856e-12) / GRID
+    assert result["frequency_mhz"] == pytest.approx(1e-6 / PERIOD, rel=1e-4)
+    assert result["ring_lsb"] == pytest.approx(0.1, abs=0.01)
+    assert result["buffer_lsb"] == pytest.approx(0.2, abs=0.01)
+    assert result["setup_lsb"] == pytest.approx(setup, abs=0.01)
+    assert result["offset_lsb"] == pytest.approx(0.3 + setup, abs=0.01)
+
+
+def test_measure_parts_keep_their_sign(tmp_path):
+    result = aperture.measure(str(tmp_path), fake_simulator(0.1, 0.3, "flop_tt.log"), "header", "netlist", 1.8,
+                              "fast")
+    assert result["ring_lsb"] == pytest.approx(0.3, abs=0.01)
+    assert result["buffer_lsb"] == pytest.approx(-0.2, abs=0.01)
+
+
+def test_measure_fails_without_the_flop_log(tmp_path):
+    with pytest.raises(WaveError, match="aperture_flop_fast.log"):
+        aperture.measure(str(tmp_path), fake_simulator(0.3, 0.1, None), "header", "netlist", 1.8, "fast")
+
+
+def test_measure_knows_only_two_ends(tmp_path):
+    with pytest.raises(WaveError, match="no ring end 'middle'"):
+        aperture.measure(str(tmp_path), fake_simulator(0.3, 0.1, "flop_tt.log"), "header", "netlist", 1.8,
+                         "middle")
+
+
+def test_ring_nodes_must_all_be_there():
+    with pytest.raises(WaveError, match="no xring.n3"):
+        aperture.ring_nodes({"time": np.arange(3.0), **{f"xring.n{k}": np.zeros(3) for k in range(15) if k != 3}})
+
+
+def test_slow_window_holds_two_periods_at_60_mhz():
+    level, window = aperture.ENDS["slow"]
+    assert level < 0 < aperture.ENDS["fast"][0]
+    assert window >= 2 / 60e6

@@ -59,35 +59,54 @@ def test_kit_cells_fails_without_the_kit(tmp_path, monkeypatch):
         dc.kit_cells(str(netlist), ["x1 a y sky130_fd_sc_hd__buf_2"], str(tmp_path))
 
 
-def test_knot_frequencies_known_answer():
+def ring_columns(table, ring, theta):
+    """The 15 taps of a ring at phase theta in LSB, T0 rising at 0 and T1 falling at 1."""
+    for k in range(15):
+        high = (np.mod(theta - k, 30) < 15) ^ (k % 2 == 1)
+        table[f"tap_{ring}{k}"] = synthetic.VDD * high.astype(float)
+
+
+def staircase_table(frequencies_p, frequencies_n):
     time = synthetic.grid(len(dc.KNOTS) * dc.KNOT_DWELL)
     table = {"time": time}
+    for ring, frequencies in (("p", frequencies_p), ("n", frequencies_n)):
+        # the phase runs on without a jump from one dwell to the next
+        index = np.minimum((time // dc.KNOT_DWELL).astype(int), len(frequencies) - 1)
+        rate = 30 * np.asarray(frequencies)[index]
+        theta = np.concatenate([[0.0], np.cumsum(rate[:-1] * np.diff(time))]) + 7.3
+        ring_columns(table, ring, theta)
+    return table
+
+
+def test_knot_frequencies_known_answer():
     # ring P speeds up and ring N slows down by 20 MHz a knot
-    for ring, sign in (("p", 1), ("n", -1)):
-        phase = np.zeros_like(time)
-        for index in range(len(dc.KNOTS)):
-            frequency = 230e6 + sign * 20e6 * (index - 4)
-            inside = time >= index * dc.KNOT_DWELL
-            phase = np.where(inside, frequency * (time - index * dc.KNOT_DWELL) + index * 1000.0, phase)
-        table[f"tap_{ring}0"] = synthetic.VDD * (np.mod(phase, 1.0) < 0.5)
-    rows = dc.knot_frequencies(table, synthetic.VDD)
+    up = [230e6 + 20e6 * (index - 4) for index in range(len(dc.KNOTS))]
+    rows = dc.knot_frequencies(staircase_table(up, up[::-1]), synthetic.VDD)
     assert [row[0] for row in rows] == list(dc.KNOTS)
-    assert rows[0][1] == pytest.approx(150, rel=0.01) and rows[-1][1] == pytest.approx(310, rel=0.01)
-    assert rows[0][2] == pytest.approx(310, rel=0.01) and rows[-1][2] == pytest.approx(150, rel=0.01)
+    assert rows[0][1] == pytest.approx(150, rel=0.002) and rows[-1][1] == pytest.approx(310, rel=0.002)
+    assert rows[0][2] == pytest.approx(310, rel=0.002) and rows[-1][2] == pytest.approx(150, rel=0.002)
 
 
 def test_knot_frequencies_fail_on_a_stopped_ring():
-    time = synthetic.grid(len(dc.KNOTS) * dc.KNOT_DWELL)
-    table = {"time": time, "tap_p0": np.zeros_like(time), "tap_n0": np.zeros_like(time)}
-    with pytest.raises(WaveError, match="fewer than two"):
+    table = staircase_table([230e6] * len(dc.KNOTS), [230e6] * len(dc.KNOTS))
+    for k in range(15):
+        table[f"tap_n{k}"] = np.zeros_like(table["time"])
+    with pytest.raises(WaveError, match="ring n at -0.4 V: 0 tap crossings"):
         dc.knot_frequencies(table, synthetic.VDD)
 
 
-def test_knot_frequencies_reach_a_60_mhz_ring():
-    time = synthetic.grid(len(dc.KNOTS) * dc.KNOT_DWELL)
-    slow = synthetic.VDD * (np.mod(61e6 * time + 0.37, 1.0) < 0.5)
-    rows = dc.knot_frequencies({"time": time, "tap_p0": slow, "tap_n0": slow}, synthetic.VDD)
-    assert all(row[1] == pytest.approx(61, rel=0.01) for row in rows)
+def test_knot_frequencies_fail_without_every_tap():
+    table = staircase_table([230e6] * len(dc.KNOTS), [230e6] * len(dc.KNOTS))
+    del table["tap_p7"]
+    with pytest.raises(WaveError, match="no tap_p7"):
+        dc.knot_frequencies(table, synthetic.VDD)
+
+
+def test_knot_frequencies_reach_a_30_mhz_ring():
+    # 35 ns of each dwell hold barely more than one period at 30 MHz
+    rows = dc.knot_frequencies(staircase_table([30e6] * len(dc.KNOTS), [61e6] * len(dc.KNOTS)), synthetic.VDD)
+    assert all(row[1] == pytest.approx(30, rel=0.005) for row in rows)
+    assert all(row[2] == pytest.approx(61, rel=0.005) for row in rows)
 
 
 def test_odd_phase_share():

@@ -101,3 +101,21 @@ def test_input_beyond_the_knots_fails():
     rows = cubic_rows(300, -400)
     with pytest.raises(WaveError, match="beyond"):
         tuning.harmonics(*tuning.differential(rows), amplitude=0.5)
+
+
+def test_knot_range_known_answer():
+    from catro.model import knot_range
+    knots = [[-0.4, 65.0, 410.0], [0.0, 230.0, 231.0], [0.4, 400.0, 70.0]]
+    figures = knot_range(knots)
+    assert figures["knots_span_p_mhz"] == pytest.approx(335)
+    assert figures["knots_span_n_mhz"] == pytest.approx(340)
+    assert figures["knots_fmin_mhz"] == 65.0 and figures["knots_fmax_mhz"] == 410.0
+    # the lowest and highest are found on either ring, in either order
+    swapped = [[-0.4, 70.0, 400.0], [0.0, 230.0, 231.0], [0.4, 410.0, 65.0]]
+    assert knot_range(swapped)["knots_fmin_mhz"] == 65.0 and knot_range(swapped)["knots_fmax_mhz"] == 410.0
+
+
+def test_knot_range_needs_rising_levels():
+    from catro.model import knot_range
+    with pytest.raises(WaveError, match="must rise"):
+        knot_range([[0.4, 400.0, 70.0], [-0.4, 65.0, 410.0]])

@@ -12,7 +12,12 @@ cut's own knots gave finding 14. After the first whole run on the drawn ring
 reviewer who had no part in it and was given the specification, the plan, this
 record, the transconductor and ring netlists, the ring-alone curves and the
 run's knots (findings 15 to 19). Findings 20 and 21 come from reading the
-converter's own runs and benches (commit 2966823). Each finding below was shown with a
+converter's own runs and benches (commit 2966823). Findings 22 to 24 come
+from the model bench run at points between and beside the three corners on
+commit c96c3e4, and findings 25 to 33 from one reviewer who had no part in
+the operating-range plan and was given the specification, the plan, this
+record, the transconductor and ring netlists and the signoff configurations.
+Each finding below was shown with a
 concrete failing case. The table gives the case, its severity,
 the fix that the design carries, and the test or run that covers it.
 
@@ -194,12 +199,16 @@ the fix that the design carries, and the test or run that covers it.
        56 MHz. On slow silicon at 1.98 V a swing cut sized for ff takes the
        ss span to 130 to 160 MHz.
      - serious
-     - The element acts on the cause, low poly resistance against fixed
-       tails, with tails that follow the degeneration's res_high_po. Every
-       attempt is composed at ff_1v62_85c, ss_1v98_m40c and the ss low-RC
-       crossing as well as the three corners.
-     - The composed figures of every attempt at those six cases, and
-       ``make crossings`` on the chosen design (doc/crossings.rst).
+     - The design carries a key that follows the supply less both
+       thresholds (the floor diode's current against a share of IREF), not
+       tails that follow the resistor. It is on only where that quantity is
+       high, which finds ff_1v98_85c but also heat on typical and slow
+       silicon at 1.98 V (finding 22). Every attempt is composed at
+       ff_1v62_85c, ss_1v98_m40c and the ss low-RC crossing as well as the
+       three corners, and now over the whole grid.
+     - The composed figures of every attempt in the design notes,
+       ``make crossings`` (doc/crossings.rst) and ``make pvt``
+       (doc/pvt.rst).
    * - 18
      - A larger degeneration that cuts the ff swing to k = 0.6 raises the
        transconductor's input-referred noise at ff from 169 to about
@@ -242,3 +251,124 @@ the fix that the design carries, and the test or run that covers it.
        it to the fundamental.
      - The start-up mode rows of both configurations at every corner, and a
        third-mode waveform whose figure fails that row in the unit tests.
+   * - 22
+     - The rows held at the three CI corners only. At tt_1v80_85c the least
+       ring current rose from 19 to 33 uA and the slow ring's low end from
+       71 to 121 MHz, both rings left their expansive low end, and the
+       knots' third harmonic was -43.2 dBc (SNDR 42.9 dB). At 1.98 V and
+       85 C the fast-corner key turned on for slow and typical silicon and
+       took the span to 159 and 187 MHz.
+     - serious
+     - Every row is held on a grid of 45 points of the range, and three of
+       its worst points form a CI configuration. Ways that do not lean on
+       elements that follow heat are screened on the composition.
+     - ``make pvt`` (doc/pvt.rst, table in the datasheet), the rows of
+       signoff/range.toml, and the attempts' grid figures in the design
+       notes.
+   * - 23
+     - Cold, the floor vanishes. At tt_1v80_m40c the slow ring fell to
+       54.9 MHz, fast silicon with low resistors to 46.7 MHz at 1.98 V and
+       -40 C, and at 1.62 V its slow ring stopped at -0.4 V, so the knots
+       could not be measured.
+     - serious
+     - The lowest frequency is held at every grid point, the cold points
+       with low resistors included, and a stopped ring is a failed point
+       with its reason.
+     - The lowest frequency of ``make pvt`` at every point, and the span
+       rows of signoff/range.toml.
+   * - 24
+     - The tap buffers' balance of rising against falling taps is one of
+       pfet against nfet strength. At fs and sf (1.8 V, 27 C) the aperture
+       offset was -0.44 and +0.57 LSB, outside the 0.3 LSB that keeps every
+       phase at least 0.7 LSB wide.
+     - moderate
+     - The offset is held at sf and fs as well as at the three corners.
+     - The aperture columns of ``make pvt`` at the six skewed points.
+   * - 25
+     - A key and floor taken from IREF alone break the ss span or the ff
+       top. A fixed key of the 24 uA that it carries at ff is on at ss too
+       and takes the span from 210 to about 110 MHz, and a fixed floor lifts
+       the ff top past 453 MHz.
+     - serious
+     - No way rests on IREF alone. Every way is screened first on the ss
+       span and the ff top.
+     - The composition over the grid for every attempt in the design notes.
+   * - 26
+     - Tails well above the signal current cannot keep the ss range. Cutting
+       the pair's compression from -49.8 to -60 dBc needs a modulation depth
+       of about 0.42 against today's 0.76, which leaves ss near 130 MHz of
+       span unless a fixed sink takes about 53 uA off each ring input, whose
+       noise enters ICTL and which adds about 0.16 mA.
+     - serious
+     - The straight-half way is a V-to-I linearised by local feedback with
+       its stability as a row, and every attempt carries its noise and
+       added current beside its harmonics.
+     - The composition's noise and current columns in the design notes, the
+       model bench's noise estimate and supply_current.
+   * - 27
+     - A replica ring that sets only the common current moves the centre and
+       leaves the swing. Holding tt's centre at 230 MHz leaves the slow ring
+       about 9 uA (about 30 MHz) at full scale.
+     - serious
+     - A ring-referenced bias must scale centre and swing together, and is
+       screened with its loop closed on the ss span and the tt lowest
+       frequency.
+     - The replica's composition record in the design notes.
+   * - 28
+     - A replica started in its third mode locks the rings at about a third
+       of their current, and the start-up rows, which judge only the two
+       converter rings, would not see it.
+     - serious
+     - A replica brings start-up, mode and centre-frequency rows in both
+       start-up benches with a three-wave start that must fail them.
+     - Not built: no replica was chosen, so these rows do not exist yet
+       and the finding stands against any later replica.
+   * - 29
+     - A full-size replica of the ring cell draws about 0.28 mA against the
+       0.22 mA left under the 1.5 mA limit.
+     - serious
+     - A replica is drawn at a stated fraction of the ring and counted in
+       the supply current.
+     - The replica's added current in its composition record; not built.
+   * - 30
+     - The sf and fs offsets lay 1.01 LSB apart, wider than the 0.6 LSB
+       window, and a threshold shift on a starved edge is the same in LSB at
+       any speed while buffer and setup differences grow with it, so an
+       offset cancelled at the fastest ring can stay near 0.46 LSB at the
+       slowest, which the bench (ring P at +0.4 V only) could not see.
+     - moderate
+     - The model bench measures the offset at the fastest and the slowest
+       ring of a point and prints the ring's own alternation, the tap
+       buffers and the flops' setup apart, and the model takes the offset
+       at each ring speed.
+     - The aperture rows at both ends in signoff/range.toml, the aperture
+       columns of ``make pvt``, and the known-answer tests of the parts.
+   * - 31
+     - The knots' 35 ns windows and the span bench's single period gave two
+       rising edges of T0 only above about 57 MHz, so whether a slow ring
+       gave a figure depended on its phase.
+     - moderate
+     - The knots and the span bench take each ring's frequency from all 30
+       tap crossings in their window, and a ring that stops is a failed
+       point with its reason.
+     - Known-answer tests at 30 MHz of the knots and of the span bench, and
+       the lowest frequency of ``make pvt`` at its cold points.
+   * - 32
+     - The range configuration cost more than planned and had no row for
+       the highest frequency, which sits near 453 MHz once the span is met
+       at the hot points.
+     - moderate
+     - signoff/range.toml holds three points with a highest-frequency row
+       beside SNDR, span, lowest frequency and aperture, and its time is
+       printed with each CI run.
+     - signoff/range.toml's rows and the CPU time that CI prints.
+   * - 33
+     - The grid missed high resistors where the key turns on (typical
+       silicon at 85 C) and low resistors at the cold points where the
+       floor vanishes.
+     - moderate
+     - The grid adds low resistors and capacitors at every cold point of
+       slow and typical silicon and high ones at every hot point of typical
+       and fast silicon.
+     - ``make pvt`` at those 12 points, and the grid test of the unit
+       tests.

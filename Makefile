@@ -1,6 +1,7 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/catro.toml
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# the range's worst points run after the converter and the drawn ring
+CONFIGS := $(filter-out %.limits.toml signoff/range.toml,$(wildcard signoff/*.toml)) $(wildcard signoff/range.toml)
 PYTHON ?= python3
 # a whole-converter run holds about 1.8 GB, and dc runs two of them per corner,
 # so six jobs keep the run inside 24 GB

@@ -103,7 +103,10 @@ def sndr_sweep(run, out, levels_dbfs=(-60, -50, -40, -30, -20, -12, -6, -3, -1))
                                    amplitude=f"{FULL_SCALE * 10 ** (level / 20):.6f}", frequency=f"{frequency:.6f}",
                                    input_noise_uv=printed(text, "input_noise_uv"),
                                    period_jitter_fs=printed(text, "period_jitter_fs"),
-                                   aperture_offset_lsb=printed(text, "aperture_offset_lsb"), seed=1)
+                                   aperture_offset_lsb=printed(text, "aperture_offset_lsb"),
+                                   aperture_fast_mhz=printed(text, "aperture_fast_mhz"),
+                                   aperture_slow_lsb=printed(text, "aperture_offset_slow_lsb"),
+                                   aperture_slow_mhz=printed(text, "aperture_slow_mhz"), seed=1)
             results.append(analyse(codes, frequency)["sndr_db"])
             print(f"{level} dBFS: SNDR {results[-1]:.2f} dB")
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)

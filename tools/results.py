@@ -102,6 +102,7 @@ TRANSISTORS = "extracted ring"
 # figures that a bench measures on transistors beside its own main figure
 FIGURE_SOURCES = {
     "model.aperture_offset_lsb": TRANSISTORS,
+    "model.aperture_offset_slow_lsb": TRANSISTORS,
 }
 
 # benches that run once, which signoff files under the typical corner

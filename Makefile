@@ -50,6 +50,7 @@ mismatch-sndr: rtl layout
 SUPPLY_CORNERS := tt_1v80_27c ss_1v62_m40c ff_1v98_85c
 supply: rtl layout
 	status=0; \
+	mkdir -p build/supply && git rev-parse --short HEAD > build/supply/commit.txt; \
 	for corner in $(SUPPLY_CORNERS); do \
 	  $(SIGNOFF) sim -j 1 tools/supply.toml supply --corner $$corner --out build/supply/$$corner || status=1; \
 	done; \

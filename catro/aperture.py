@@ -16,10 +16,12 @@ SETTLE = 12e-9
 STEP = "5p"
 
 # ring P at each end of its range: the input, and a window after settling that
-# holds two periods of the fastest ring at 30 LSB a sample, or of a 60 MHz ring
+# holds two periods of the fastest ring at 30 LSB a sample, or of a 30 MHz ring,
+# because the offset needs two rising crossings of T0 and the slow ring falls
+# below 60 MHz at some cold points of the range
 ENDS = {
     "fast": (FASTEST_INPUT, 14e-9),
-    "slow": (-FASTEST_INPUT, 2 / 60e6 + 1e-9),
+    "slow": (-FASTEST_INPUT, 2 / 30e6 + 1e-9),
 }
 
 # the flop's search window around the clock, and its steps (0.12 ps at the end)

@@ -150,7 +150,7 @@ def fake_simulator(tap_late, node_late, flop_log):
     def simulate(folder, name, deck):
         if name.startswith("aperture_taps_"):
             out = deck.split("wrdata ")[1].split()[0]
-            time = np.arange(0.0, 20e-9 if "fast" in name else 50e-9, 2e-12)
+            time = np.arange(0.0, 20e-9 if "fast" in name else 80e-9, 2e-12)
             taps, nodes = ring_table(time, tap_late), ring_table(time, node_late)
             table = {"time": time, **{f"t{k}": taps[k] for k in range(15)},
                      **{f"xring.n{k}": nodes[k] for k in range(15)}}
@@ -198,7 +198,7 @@ def test_ring_nodes_must_all_be_there():
         aperture.ring_nodes({"time": np.arange(3.0), **{f"xring.n{k}": np.zeros(3) for k in range(15) if k != 3}})
 
 
-def test_slow_window_holds_two_periods_at_60_mhz():
+def test_slow_window_holds_two_periods_at_30_mhz():
     level, window = aperture.ENDS["slow"]
     assert level < 0 < aperture.ENDS["fast"][0]
-    assert window >= 2 / 60e6
+    assert window >= 2 / 30e6

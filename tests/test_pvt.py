@@ -86,7 +86,12 @@ def test_report_lists_a_failed_point_and_marks_misses(tmp_path):
     points = [point for point in pvt.grid.points() if point[0] in ("tt_1v80_27c", "ff_1v62_m40c")]
     figures = pvt.parse_figures(text().replace("sndr_db = 52.065", "sndr_db = 42.9"))
     results = [(points[0][0], figures, None), (points[1][0], None, "ring n stopped")]
-    rst = pvt.report(points, results, "abc1234")
-    assert "commit abc1234" in rst
+    rst = pvt.report(points, results, {points[0][0]: "abc1234", points[1][0]: "abc1234"})
+    assert "commit abc1234," in rst
     assert "42.9 (miss)" in rst
     assert f"- {points[1][0]}: ring n stopped" in rst
+
+
+def test_a_rerun_names_its_own_commit():
+    text = pvt.commits_text({"a": "abc1234", "b": "abc1234", "c": "def5678"})
+    assert text == "commit abc1234 (and c on commit def5678)"

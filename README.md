@@ -118,7 +118,11 @@ fixed-seed mismatch samples at tt_1v80_27c (about 15 minutes on 3 cores).
 `make supply` measures the knots at VDD and VDD +-50 mV at each corner and on
 the 8 mismatch samples at tt_1v80_27c and writes doc/supply.rst, the output
 code's shift per 10 mV of supply at zero and both full-scale inputs (about 15
-CPU minutes a corner or sample).
+CPU minutes a corner or sample). `make pvt` runs the model bench at the 45
+points of the operating-range grid (slow, typical and fast silicon with their
+own resistor and capacitor corners at 1.62, 1.80 and 1.98 V and -40, 27 and
+85 C, the opposite resistor corner where it binds, and sf and fs) and writes
+doc/pvt.rst (about 90 minutes on 8 cores).
 
 ## Benches
 
@@ -131,14 +135,14 @@ nodes.
 
 | bench | blocks | what it prints | step |
 |---|---|---|---|
-| span | gm, rings, samplers | span, lowest, highest and zero-input frequency of each ring, least starving current | 20 ps |
+| span | gm, rings, samplers | span, lowest, highest and zero-input frequency of each ring from all 30 tap crossings a period, least starving current | 20 ps |
 | startup | gm, rings, tap loads | time from the end of a supply ramp until both rings run steadily, and each ring's mode (15 times the delay from T0 to T2 over the period) | 20 ps |
 | bubbles | gm, rings, samplers, logic | encoded phase against the taps' own crossings and both rings' frequencies, 8 mismatch samples at +0.4 V | 20 ps |
 | dc | tuning knots, then the whole converter at five levels, then the model on those knots at the same levels | harmonics of fP - fN at 200 mV peak from the knots, each ring's code against its own crossings over 32 samples, garbled samples, supply current, mean code of model against transistors | 10 ps knots, 20 ps levels |
 | sine | whole converter, 5 MHz at -1 dBFS | each ring's code against its own crossings | 20 ps |
 | testmode | gm, rings, counters, logic at -0.4 V | test word against the counter clock edges in its window | 40 ps |
 | counter | counter, sampler, stand-in taps | stale windows of the sampled count and flag | 20 ps |
-| model | tuning knots of gm and rings, .noise of the gm and of one ring stage, the aperture of rising and falling taps at the fastest ring (gm, ring, sampler flops), then the real-number model in Icarus | knots, noise estimates, aperture offset, SNDR over 5 MHz and harmonics for 1 MHz at -6 dBFS over 8192 samples | 10 ps knots |
+| model | tuning knots of gm and rings, .noise of the gm and of one ring stage, the aperture of rising and falling taps at the fastest and the slowest ring (gm, ring, sampler flops), then the real-number model in Icarus | knots with their harmonics, span, lowest and highest frequency, noise estimates, aperture offset at both ends with its three parts (ring, tap buffers, flop setup), SNDR over 5 MHz and harmonics for 1 MHz at -6 dBFS over 8192 samples | 10 ps knots, 5 ps aperture |
 | gm_dc | gm into the rings' bias diodes | currents at the nine knots, headroom | |
 | logic | logic in Icarus | failures of the encoder, phase-join, test-mode, converter and model testbenches, unknown outputs after reset | |
 | flow | logic through the stock OpenROAD flow on sky130hd | routing violations, setup and hold slack at the slow and fast corner with a 5% derate, area, cells, utilisation | |
@@ -159,7 +163,7 @@ the `.tran` line of the bench.
 | flow | the stock OpenROAD flow script for the logic, its constraints and its report reader |
 | benches | ngspice decks of the benches |
 | catro | measurement scripts of the benches |
-| signoff | the sign-off configuration, the locked limits and the pending list |
+| signoff | the sign-off configurations (converter, drawn ring, the range's worst points), the locked limits and the pending list |
 | tests | unit tests of the scripts, the logic testbenches, planted faults, test inputs |
-| tools | datasheet plots, the results tables, the crossings run, the mismatch SNDR configuration |
+| tools | datasheet plots, the results tables, the crossings run, the range grid and its run, the composition, the mismatch SNDR configuration |
 | doc | design review, design notes, datasheet |

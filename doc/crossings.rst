@@ -3,7 +3,7 @@ Crossings
 
 Each block's shortest bench was run once at the crossings that the specification's supply and
 temperature ranges allow, outside CI, by ``make crossings`` (tools/crossings.py), on commit
-9b99692, with the converter's configuration at that commit.
+6f41643, with the converter's configuration at that commit.
 
 .. list-table:: Crossings
    :header-rows: 1
@@ -120,48 +120,48 @@ temperature ranges allow, outside CI, by ``make crossings`` (tools/crossings.py)
      - 1.911e-05
    * - ss_1v98_m40c
      - span
+     - ictl_least_n_ua
+     - 19.11
+   * - ss_1v98_m40c
+     - span
      - ip_least
      - 1.911e-05
-   * - ss_1v98_m40c
-     - span
-     - span_p_mhz
-     - 280.53
-   * - ss_1v98_m40c
-     - span
-     - span_n_mhz
-     - 280.53
-   * - ss_1v98_m40c
-     - span
-     - fmin_p_mhz
-     - 70.646
-   * - ss_1v98_m40c
-     - span
-     - fmin_n_mhz
-     - 70.646
-   * - ss_1v98_m40c
-     - span
-     - fmax_p_mhz
-     - 351.18
-   * - ss_1v98_m40c
-     - span
-     - fmax_n_mhz
-     - 351.18
-   * - ss_1v98_m40c
-     - span
-     - f0_p_mhz
-     - 241.99
-   * - ss_1v98_m40c
-     - span
-     - f0_n_mhz
-     - 241.99
    * - ss_1v98_m40c
      - span
      - ictl_least_p_ua
      - 19.11
    * - ss_1v98_m40c
      - span
-     - ictl_least_n_ua
-     - 19.11
+     - span_p_mhz
+     - 280.42
+   * - ss_1v98_m40c
+     - span
+     - span_n_mhz
+     - 280.42
+   * - ss_1v98_m40c
+     - span
+     - fmin_p_mhz
+     - 70.645
+   * - ss_1v98_m40c
+     - span
+     - fmin_n_mhz
+     - 70.645
+   * - ss_1v98_m40c
+     - span
+     - fmax_p_mhz
+     - 351.07
+   * - ss_1v98_m40c
+     - span
+     - fmax_n_mhz
+     - 351.07
+   * - ss_1v98_m40c
+     - span
+     - f0_p_mhz
+     - 241.86
+   * - ss_1v98_m40c
+     - span
+     - f0_n_mhz
+     - 241.86
    * - ss_1v98_m40c
      - startup
      - start_ns
@@ -328,48 +328,48 @@ temperature ranges allow, outside CI, by ``make crossings`` (tools/crossings.py)
      - 1.7397e-05
    * - ff_1v62_85c
      - span
+     - ictl_least_n_ua
+     - 17.397
+   * - ff_1v62_85c
+     - span
      - ip_least
      - 1.7397e-05
-   * - ff_1v62_85c
-     - span
-     - span_p_mhz
-     - 350.46
-   * - ff_1v62_85c
-     - span
-     - span_n_mhz
-     - 350.46
-   * - ff_1v62_85c
-     - span
-     - fmin_p_mhz
-     - 61.007
-   * - ff_1v62_85c
-     - span
-     - fmin_n_mhz
-     - 61.007
-   * - ff_1v62_85c
-     - span
-     - fmax_p_mhz
-     - 411.47
-   * - ff_1v62_85c
-     - span
-     - fmax_n_mhz
-     - 411.47
-   * - ff_1v62_85c
-     - span
-     - f0_p_mhz
-     - 293.75
-   * - ff_1v62_85c
-     - span
-     - f0_n_mhz
-     - 293.75
    * - ff_1v62_85c
      - span
      - ictl_least_p_ua
      - 17.397
    * - ff_1v62_85c
      - span
-     - ictl_least_n_ua
-     - 17.397
+     - span_p_mhz
+     - 350.13
+   * - ff_1v62_85c
+     - span
+     - span_n_mhz
+     - 350.13
+   * - ff_1v62_85c
+     - span
+     - fmin_p_mhz
+     - 61.242
+   * - ff_1v62_85c
+     - span
+     - fmin_n_mhz
+     - 61.242
+   * - ff_1v62_85c
+     - span
+     - fmax_p_mhz
+     - 411.37
+   * - ff_1v62_85c
+     - span
+     - fmax_n_mhz
+     - 411.37
+   * - ff_1v62_85c
+     - span
+     - f0_p_mhz
+     - 293.73
+   * - ff_1v62_85c
+     - span
+     - f0_n_mhz
+     - 293.73
    * - ff_1v62_85c
      - startup
      - start_ns
@@ -532,8 +532,52 @@ temperature ranges allow, outside CI, by ``make crossings`` (tools/crossings.py)
      - 458.89
    * - ss_1v62_m40c_low_rc
      - span
-     - 
-     - failed to run
+     - in_least
+     - 7.4937e-06
+   * - ss_1v62_m40c_low_rc
+     - span
+     - ictl_least_n_ua
+     - 7.4937
+   * - ss_1v62_m40c_low_rc
+     - span
+     - ip_least
+     - 7.4937e-06
+   * - ss_1v62_m40c_low_rc
+     - span
+     - ictl_least_p_ua
+     - 7.4937
+   * - ss_1v62_m40c_low_rc
+     - span
+     - span_p_mhz
+     - 251.57
+   * - ss_1v62_m40c_low_rc
+     - span
+     - span_n_mhz
+     - 251.57
+   * - ss_1v62_m40c_low_rc
+     - span
+     - fmin_p_mhz
+     - 33.42
+   * - ss_1v62_m40c_low_rc
+     - span
+     - fmin_n_mhz
+     - 33.42
+   * - ss_1v62_m40c_low_rc
+     - span
+     - fmax_p_mhz
+     - 285
+   * - ss_1v62_m40c_low_rc
+     - span
+     - fmax_n_mhz
+     - 285
+   * - ss_1v62_m40c_low_rc
+     - span
+     - f0_p_mhz
+     - 199.7
+   * - ss_1v62_m40c_low_rc
+     - span
+     - f0_n_mhz
+     - 199.7
    * - ss_1v62_m40c_low_rc
      - startup
      - start_ns
@@ -704,48 +748,48 @@ temperature ranges allow, outside CI, by ``make crossings`` (tools/crossings.py)
      - 7.6269e-05
    * - ff_1v98_85c_high_rc
      - span
+     - ictl_least_n_ua
+     - 76.269
+   * - ff_1v98_85c_high_rc
+     - span
      - ip_least
      - 7.6269e-05
-   * - ff_1v98_85c_high_rc
-     - span
-     - span_p_mhz
-     - 186.97
-   * - ff_1v98_85c_high_rc
-     - span
-     - span_n_mhz
-     - 186.97
-   * - ff_1v98_85c_high_rc
-     - span
-     - fmin_p_mhz
-     - 232.53
-   * - ff_1v98_85c_high_rc
-     - span
-     - fmin_n_mhz
-     - 232.53
-   * - ff_1v98_85c_high_rc
-     - span
-     - fmax_p_mhz
-     - 419.5
-   * - ff_1v98_85c_high_rc
-     - span
-     - fmax_n_mhz
-     - 419.5
-   * - ff_1v98_85c_high_rc
-     - span
-     - f0_p_mhz
-     - 334.58
-   * - ff_1v98_85c_high_rc
-     - span
-     - f0_n_mhz
-     - 334.58
    * - ff_1v98_85c_high_rc
      - span
      - ictl_least_p_ua
      - 76.269
    * - ff_1v98_85c_high_rc
      - span
-     - ictl_least_n_ua
-     - 76.269
+     - span_p_mhz
+     - 186.88
+   * - ff_1v98_85c_high_rc
+     - span
+     - span_n_mhz
+     - 186.88
+   * - ff_1v98_85c_high_rc
+     - span
+     - fmin_p_mhz
+     - 232.48
+   * - ff_1v98_85c_high_rc
+     - span
+     - fmin_n_mhz
+     - 232.48
+   * - ff_1v98_85c_high_rc
+     - span
+     - fmax_p_mhz
+     - 419.36
+   * - ff_1v98_85c_high_rc
+     - span
+     - fmax_n_mhz
+     - 419.36
+   * - ff_1v98_85c_high_rc
+     - span
+     - f0_p_mhz
+     - 334.37
+   * - ff_1v98_85c_high_rc
+     - span
+     - f0_n_mhz
+     - 334.37
    * - ff_1v98_85c_high_rc
      - startup
      - start_ns
@@ -825,43 +869,39 @@ signoff's own verdict on each row in these runs:
 - startup at ss_1v98_m40c: startup_mode, met on the schematic: 0.970222 (at least 0.7, at most 1.5) at ss_1v98_m40c
 - startup at ff_1v62_85c: ring_startup, met on the schematic: 50.7342 ns (at most 100) at ff_1v62_85c
 - startup at ff_1v62_85c: startup_mode, met on the schematic: 0.977489 (at least 0.7, at most 1.5) at ff_1v62_85c
-- span at ss_1v98_m40c: ring_span_p, met on the schematic: 280.529 MHz (at least 200) at ss_1v98_m40c
-- span at ss_1v98_m40c: ring_span_n, met on the schematic: 280.529 MHz (at least 200) at ss_1v98_m40c
-- span at ss_1v98_m40c: ring_fmin_p, met on the schematic: 70.6462 MHz (at least 60) at ss_1v98_m40c
-- span at ss_1v98_m40c: ring_fmin_n, met on the schematic: 70.6462 MHz (at least 60) at ss_1v98_m40c
-- span at ss_1v98_m40c: ring_span_p_stretch, met on the schematic: 280.529 MHz (at least 280) at ss_1v98_m40c
-- span at ss_1v98_m40c: ring_span_n_stretch, met on the schematic: 280.529 MHz (at least 280) at ss_1v98_m40c
-- span at ff_1v62_85c: ring_span_p, met on the schematic: 350.463 MHz (at least 200) at ff_1v62_85c
-- span at ff_1v62_85c: ring_span_n, met on the schematic: 350.463 MHz (at least 200) at ff_1v62_85c
-- span at ff_1v62_85c: ring_fmin_p, met on the schematic: 61.0069 MHz (at least 60) at ff_1v62_85c
-- span at ff_1v62_85c: ring_fmin_n, met on the schematic: 61.0069 MHz (at least 60) at ff_1v62_85c
-- span at ff_1v62_85c: ring_span_p_stretch, met on the schematic: 350.463 MHz (at least 280) at ff_1v62_85c
-- span at ff_1v62_85c: ring_span_n_stretch, met on the schematic: 350.463 MHz (at least 280) at ff_1v62_85c
+- span at ff_1v62_85c: ring_span_p, met on the schematic: 350.132 MHz (at least 200) at ff_1v62_85c
+- span at ff_1v62_85c: ring_span_n, met on the schematic: 350.132 MHz (at least 200) at ff_1v62_85c
+- span at ff_1v62_85c: ring_fmin_p, met on the schematic: 61.2421 MHz (at least 60) at ff_1v62_85c
+- span at ff_1v62_85c: ring_fmin_n, met on the schematic: 61.2421 MHz (at least 60) at ff_1v62_85c
+- span at ff_1v62_85c: ring_span_p_stretch, met on the schematic: 350.132 MHz (at least 280) at ff_1v62_85c
+- span at ff_1v62_85c: ring_span_n_stretch, met on the schematic: 350.132 MHz (at least 280) at ff_1v62_85c
+- span at ss_1v98_m40c: ring_span_p, met on the schematic: 280.421 MHz (at least 200) at ss_1v98_m40c
+- span at ss_1v98_m40c: ring_span_n, met on the schematic: 280.421 MHz (at least 200) at ss_1v98_m40c
+- span at ss_1v98_m40c: ring_fmin_p, met on the schematic: 70.6452 MHz (at least 60) at ss_1v98_m40c
+- span at ss_1v98_m40c: ring_fmin_n, met on the schematic: 70.6452 MHz (at least 60) at ss_1v98_m40c
+- span at ss_1v98_m40c: ring_span_p_stretch, met on the schematic: 280.421 MHz (at least 280) at ss_1v98_m40c
+- span at ss_1v98_m40c: ring_span_n_stretch, met on the schematic: 280.421 MHz (at least 280) at ss_1v98_m40c
 - startup at ss_1v62_m40c_low_rc: ring_startup, met on the schematic: 56.5501 ns (at most 100) at ss_1v62_m40c_low_rc
 - startup at ss_1v62_m40c_low_rc: startup_mode, met on the schematic: 0.969568 (at least 0.7, at most 1.5) at ss_1v62_m40c_low_rc
 - counter at ss_1v98_m40c: count_window, met on the schematic: 1.029375 LSB (at least 0, at most 6) at ss_1v98_m40c; 2 values from 1.0294 to 1.7256
 - counter at ss_1v98_m40c: flag_window, met on the schematic: 0.181305 LSB (at least -1, at most 6) at ss_1v98_m40c; 2 values from 0.1813 to 0.64449
-- span at ss_1v62_m40c_low_rc: ring_span_p, not measured: 1 of 1 runs gave no value: at ss_1v62_m40c_low_rc, the measure nb, pb found nothing, and other figures rest on it; see build/crossings/span.ss_1v62_m40c_low_rc/spec/span/ss_1v62_m40c_low_rc/run.log
-- span at ss_1v62_m40c_low_rc: ring_span_n, not measured: 1 of 1 runs gave no value: at ss_1v62_m40c_low_rc, the measure nb, pb found nothing, and other figures rest on it; see build/crossings/span.ss_1v62_m40c_low_rc/spec/span/ss_1v62_m40c_low_rc/run.log
-- span at ss_1v62_m40c_low_rc: ring_fmin_p, not measured: 1 of 1 runs gave no value: at ss_1v62_m40c_low_rc, the measure nb, pb found nothing, and other figures rest on it; see build/crossings/span.ss_1v62_m40c_low_rc/spec/span/ss_1v62_m40c_low_rc/run.log
-- span at ss_1v62_m40c_low_rc: ring_fmin_n, not measured: 1 of 1 runs gave no value: at ss_1v62_m40c_low_rc, the measure nb, pb found nothing, and other figures rest on it; see build/crossings/span.ss_1v62_m40c_low_rc/spec/span/ss_1v62_m40c_low_rc/run.log
-- span at ss_1v62_m40c_low_rc: ring_span_p_stretch, not measured: 1 of 1 runs gave no value: at ss_1v62_m40c_low_rc, the measure nb, pb found nothing, and other figures rest on it; see build/crossings/span.ss_1v62_m40c_low_rc/spec/span/ss_1v62_m40c_low_rc/run.log
-- span at ss_1v62_m40c_low_rc: ring_span_n_stretch, not measured: 1 of 1 runs gave no value: at ss_1v62_m40c_low_rc, the measure nb, pb found nothing, and other figures rest on it; see build/crossings/span.ss_1v62_m40c_low_rc/spec/span/ss_1v62_m40c_low_rc/run.log
+- span at ss_1v62_m40c_low_rc: ring_span_p, met on the schematic: 251.575 MHz (at least 200) at ss_1v62_m40c_low_rc
+- span at ss_1v62_m40c_low_rc: ring_span_n, met on the schematic: 251.575 MHz (at least 200) at ss_1v62_m40c_low_rc
+- span at ss_1v62_m40c_low_rc: ring_fmin_p, missed on the schematic: 33.4201 MHz (at least 60) at ss_1v62_m40c_low_rc
+- span at ss_1v62_m40c_low_rc: ring_fmin_n, missed on the schematic: 33.4201 MHz (at least 60) at ss_1v62_m40c_low_rc
+- span at ss_1v62_m40c_low_rc: ring_span_p_stretch, missed on the schematic: 251.575 MHz (at least 280) at ss_1v62_m40c_low_rc
+- span at ss_1v62_m40c_low_rc: ring_span_n_stretch, missed on the schematic: 251.575 MHz (at least 280) at ss_1v62_m40c_low_rc
 - counter at ff_1v62_85c: count_window, met on the schematic: 0.725025 LSB (at least 0, at most 6) at ff_1v62_85c; 2 values from 0.72503 to 1.625
 - counter at ff_1v62_85c: flag_window, met on the schematic: 0.233415 LSB (at least -1, at most 6) at ff_1v62_85c; 2 values from 0.23342 to 0.57288
 - startup at ff_1v98_85c_high_rc: ring_startup, met on the schematic: 45.914 ns (at most 100) at ff_1v98_85c_high_rc
 - startup at ff_1v98_85c_high_rc: startup_mode, met on the schematic: 0.984388 (at least 0.7, at most 1.5) at ff_1v98_85c_high_rc
-- span at ff_1v98_85c_high_rc: ring_span_p, missed on the schematic: 186.969 MHz (at least 200) at ff_1v98_85c_high_rc
-- span at ff_1v98_85c_high_rc: ring_span_n, missed on the schematic: 186.969 MHz (at least 200) at ff_1v98_85c_high_rc
-- span at ff_1v98_85c_high_rc: ring_fmin_p, met on the schematic: 232.529 MHz (at least 60) at ff_1v98_85c_high_rc
-- span at ff_1v98_85c_high_rc: ring_fmin_n, met on the schematic: 232.529 MHz (at least 60) at ff_1v98_85c_high_rc
-- span at ff_1v98_85c_high_rc: ring_span_p_stretch, missed on the schematic: 186.969 MHz (at least 280) at ff_1v98_85c_high_rc
-- span at ff_1v98_85c_high_rc: ring_span_n_stretch, missed on the schematic: 186.969 MHz (at least 280) at ff_1v98_85c_high_rc
+- span at ff_1v98_85c_high_rc: ring_span_p, missed on the schematic: 186.878 MHz (at least 200) at ff_1v98_85c_high_rc
+- span at ff_1v98_85c_high_rc: ring_span_n, missed on the schematic: 186.878 MHz (at least 200) at ff_1v98_85c_high_rc
+- span at ff_1v98_85c_high_rc: ring_fmin_p, met on the schematic: 232.484 MHz (at least 60) at ff_1v98_85c_high_rc
+- span at ff_1v98_85c_high_rc: ring_fmin_n, met on the schematic: 232.484 MHz (at least 60) at ff_1v98_85c_high_rc
+- span at ff_1v98_85c_high_rc: ring_span_p_stretch, missed on the schematic: 186.878 MHz (at least 280) at ff_1v98_85c_high_rc
+- span at ff_1v98_85c_high_rc: ring_span_n_stretch, missed on the schematic: 186.878 MHz (at least 280) at ff_1v98_85c_high_rc
 - counter at ss_1v62_m40c_low_rc: count_window, met on the schematic: 1.0584 LSB (at least 0, at most 6) at ss_1v62_m40c_low_rc; 2 values from 1.0584 to 2.4982
 - counter at ss_1v62_m40c_low_rc: flag_window, met on the schematic: 0.16989 LSB (at least -1, at most 6) at ss_1v62_m40c_low_rc; 2 values from 0.16989 to 0.72083
 - counter at ff_1v98_85c_high_rc: count_window, met on the schematic: 0.75465 LSB (at least 0, at most 6) at ff_1v98_85c_high_rc; 2 values from 0.75465 to 1.5408
 - counter at ff_1v98_85c_high_rc: flag_window, met on the schematic: 0.27837 LSB (at least -1, at most 6) at ff_1v98_85c_high_rc; 2 values from 0.27837 to 0.58117
-
-Runs that failed:
-
-- span at ss_1v62_m40c_low_rc: span ss_1v62_m40c_low_rc: unparsed figure 'the measure nb' (row ring_span_p_stretch, not measured: 1 of 1 runs gave no value: at ss_1v62_m40c_low_rc, the measure nb, pb found nothing, and other figures rest on it; see build/crossings/span.ss_1v62_m40c_low_rc/spec/span/ss_1v62_m40c_low_rc/run.log / row ring_span_n_stretch, not measured: 1 of 1 runs gave no value: at ss_1v62_m40c_low_rc, the measure nb, pb found nothing, and other figures rest on it; see build/crossings/span.ss_1v62_m40c_low_rc/spec/span/ss_1v62_m40c_low_rc/run.log / Not a sign-off. Schematic of sky130_fd_sc_hd__clkinv_2, catro_gm, catro_sampler, sky130_fd_sc_hd__dfrtp_1; runs in build/crossings/span.ss_1v62_m40c_low_rc/spec)

@@ -1486,3 +1486,988 @@ run of the fault at ss_1v62_m40c then left ring_startup and startup_mode
 without a value and no error. At ff_1v98_85c the faulted rings start, because
 without IREF the key loses its offset and its whole floor copy feeds the
 return pair and the load diodes, so the fault is caught at tt and ss.
+
+Operating range
+---------------
+
+The rows held at the three CI corners only. ``make pvt`` ran the model bench
+of the design as it stood (transconductor with the floor branch, the
+fast-corner key and the gain return pair, the drawn ring) at the 45 points of
+the operating-range grid, on commit 1224321, with the three points whose slow
+ring fell below about 57 MHz run again on commit 6f41643, where the slow-end
+aperture window was lengthened to hold two periods at 30 MHz. That table is
+kept below as the baseline against which every later way is judged.
+
+Baseline grid (SNDR in dB from the model, hd3 in dBc, span, lowest and highest
+frequency of the knots in MHz, aperture offset of ring P in LSB at +0.4 V and
+-0.4 V, transconductor input-referred noise in uV)::
+
+    point                    SNDR    hd3   span lowest highest ap.fast ap.slow  noise
+    ss_1v62_m40c             55.1  -59.8  209.9   65.3   275.5  -0.178  +0.273    194
+    ss_1v62_27c              50.2  -51.1  203.9   90.2   294.4  -0.166  +0.228    196
+    ss_1v62_85c              46.1  -46.6  196.2  110.3   306.9  -0.149  +0.193    201
+    ss_1v80_m40c             53.2  -56.7  248.7   70.4   319.4  -0.120  +0.241    194
+    ss_1v80_27c              51.5  -53.4  245.6   91.1   337.1  -0.128  +0.217    197
+    ss_1v80_85c              44.5  -44.8  225.9  121.3   347.5  -0.125  +0.198    211
+    ss_1v98_m40c             52.5  -54.7  281.0   70.6   351.7  -0.050  +0.206    194
+    ss_1v98_27c              41.8  -42.1  224.1  142.8   367.0  -0.074  +0.201    239
+    ss_1v98_85c              45.0  -45.9  158.9  220.1   379.1  -0.089  +0.128    301
+    tt_1v62_m40c             56.4  -62.6  263.8   58.0   322.7  -0.005  +0.251    177
+    tt_1v62_27c              50.3  -51.6  265.8   77.9   344.4  +0.003  +0.242    179
+    tt_1v62_85c              46.0  -46.5  264.1   92.5   357.3  +0.020  +0.250    184
+    tt_1v80_m40c             51.9  -53.3  310.1   54.9   365.7  +0.059  +0.195    177
+    tt_1v80_27c              52.1  -53.8  312.3   70.9   383.8  +0.046  +0.231    180
+    tt_1v80_85c              42.8  -43.1  271.4  121.1   392.9  +0.051  +0.268    208
+    tt_1v98_m40c             57.3  -75.4  340.8   52.4   393.7  +0.117  +0.200    178
+    tt_1v98_27c              42.1  -42.3  256.0  150.6   406.6  +0.094  +0.258    241
+    tt_1v98_85c              46.8  -48.5  187.4  229.5   416.9  +0.085  +0.244    302
+    ff_1v62_m40c             52.1  -53.4  341.1   37.1   380.1  +0.080  +0.114    157
+    ff_1v62_27c              50.1  -50.9  350.5   50.1   402.1  +0.091  +0.187    160
+    ff_1v62_85c              53.3  -56.5  350.4   60.9   412.6  +0.107  +0.254    164
+    ff_1v80_m40c             57.5  -71.1  383.9   32.2   417.5  +0.147  +0.145    157
+    ff_1v80_27c              48.5  -49.1  384.0   46.4   431.4  +0.138  +0.225    161
+    ff_1v80_85c              44.1  -44.3  320.2  113.9   434.4  +0.145  +0.303    203
+    ff_1v98_m40c             55.3  -64.4  385.8   46.7   433.1  +0.195  +0.202    169
+    ff_1v98_27c              43.4  -43.8  286.1  152.0   438.2  +0.182  +0.287    241
+    ff_1v98_85c              50.3  -53.9  216.4  226.5   442.9  +0.181  +0.311    299
+    ss_1v62_m40c_low_rc      57.8  -65.3  249.9   33.2   285.1  -0.199  +0.234    153
+    ss_1v80_m40c_low_rc      56.4  -61.4  296.8   33.9   332.7  -0.150  +0.178    153
+    ss_1v98_m40c_low_rc      53.9  -56.2  331.8   34.8   367.8  -0.080  +0.171    154
+    tt_1v62_m40c_low_rc      58.0  -69.8  290.1   37.3   329.0  -0.016  +0.195    155
+    tt_1v80_m40c_low_rc      54.2  -56.3  338.8   33.8   374.1  +0.046  +0.157    155
+    tt_1v98_m40c_low_rc      56.6  -62.0  368.1   34.9   403.7  +0.105  +0.185    156
+    tt_1v62_85c_high_rc      47.6  -48.4  240.3  111.7   352.5  +0.026  +0.253    204
+    tt_1v80_85c_high_rc      43.8  -44.3  251.2  134.8   386.1  +0.058  +0.264    228
+    tt_1v98_85c_high_rc      46.4  -47.7  175.1  233.8   409.0  +0.094  +0.241    328
+    ff_1v62_85c_high_rc      52.7  -55.8  296.0  102.3   398.8  +0.121  +0.265    207
+    ff_1v80_85c_high_rc      45.8  -46.4  275.0  139.8   414.8  +0.162  +0.301    247
+    ff_1v98_85c_high_rc      48.8  -52.8  187.8  232.6   420.4  +0.199  +0.308    356
+    sf_1v80_27c              50.9  -52.7  301.0   69.7   371.2  +0.573  +0.567    181
+    sf_1v62_m40c             54.8  -70.1  247.6   56.1   304.2  +0.659  +0.759    178
+    sf_1v98_85c            failed: no sndr_db (signoff: row aperture_offset, not measured: 1 of 1 runs gave no value: at sf_1
+    fs_1v80_27c              52.2  -54.1  317.0   70.0   387.6  -0.442  -0.044    178
+    fs_1v62_m40c             54.4  -57.7  273.6   58.2   332.6  -0.556  -0.140    175
+    fs_1v98_85c              45.5  -46.6  186.2  229.0   415.2  -0.343  -0.112    306
+
+
+The misses fall into four groups, each with its own cause.
+
+- Heat and high supply compress the tuning. The floor branch follows VDD less
+  both thresholds, so at 85 C and at 1.98 V it lifts every ring off its
+  expansive low end (at tt_1v80_85c the least current rises from 19 to
+  33 uA), and the pair's compression is no longer cancelled. The third
+  harmonic reaches -42.1 dBc at ss_1v98_27c and -43.1 dBc at tt_1v80_85c, and
+  18 of the 45 points miss -52 dBc, 9 of them the SNDR row.
+- Where the key turns on without fast silicon it takes the span. The key
+  follows the same quantity, so at ss_1v98_85c and tt_1v98_85c it returns
+  gain on rings that already expand, and the span falls to 159 and 187 MHz.
+- Cold, the floor vanishes and the pair swings most. The slow ring falls to
+  52 to 58 MHz on typical silicon at -40 C, to 33.8 to 37.3 MHz at every cold
+  point with low resistors, and to 46 to 50 MHz on fast silicon at 27 C and
+  -40 C. At ff_1v62_m40c the slow ring stops.
+- The aperture follows pfet against nfet strength. sf_1v80_27c sits at
+  +0.57 LSB at both ends of the ring's range, and the hot fast points reach
+  +0.30 to +0.31 LSB at the slow end, where the tap buffers add about
+  0.2 LSB to a slow ring edge.
+
+The highest frequency (442.9 MHz at ff_1v98_85c) and the fifth harmonic
+hold at every point.
+
+Transconductor ways across the operating range
+----------------------------------------------
+
+Two ways of making the differential tuning straight over the operating range were tried on the
+transconductor alone, with the drawn ring unchanged. Each was judged on the composition: the
+extracted ring's own curve, measured once at each grid point by the curve bench of the ring's
+configuration, against the transconductor's currents at the nine knots from gm_dc at the same
+point (``tools/compose_grid.py``). The transconductor's input-referred noise comes from the same
+.noise run that the model bench uses (10 kHz to 5 MHz, 200 ohm sources, rings' bias diodes as the
+load), and the supply current is gm_dc's figure at zero input, 10 uA of IREF included.
+
+The screen follows the order of the plan's Tuning linearity section. The ss span must be at least
+200 MHz, the lowest frequency at least 60 MHz, the ff top at most 453 MHz, and then the third
+harmonic at -6 dBFS at most -52 dBc. Every screen is applied at every point.
+
+Coverage
+~~~~~~~~
+
+The ring curve costs about 5 minutes of CPU a point, and curves were measured at 20 of the 45
+points (listed below), so every figure in this record covers those points only. The
+transconductor runs (gm_dc and .noise) of the baseline and of both ways were made at all 45 points,
+and the figures can be completed by composing again once the remaining curves exist::
+
+    python3 tools/compose_grid.py --gm NETLIST --saved --noise --curves CURVES --out OUT
+
+Points with a curve: ss_1v62_m40c, ss_1v62_27c, ss_1v62_85c, ss_1v80_m40c, ss_1v80_85c, ss_1v98_m40c, ss_1v98_27c, ss_1v98_85c, tt_1v62_85c, tt_1v80_m40c, tt_1v80_27c, tt_1v80_85c, tt_1v98_m40c, tt_1v98_85c, ff_1v62_m40c, ff_1v62_85c, ff_1v80_85c, ff_1v98_m40c, ff_1v98_27c, ff_1v98_85c, ss_1v62_m40c_low_rc, ss_1v98_m40c_low_rc, tt_1v62_m40c_low_rc, tt_1v80_m40c_low_rc, tt_1v98_m40c_low_rc, tt_1v98_85c_high_rc, ff_1v62_85c_high_rc, ff_1v98_85c_high_rc, sf_1v98_85c, fs_1v98_85c.
+
+Baseline
+~~~~~~~~
+
+The committed transconductor (floor branch across the supply, key from the floor copy less
+5.8 uA of IREF, gain return pair) gave:
+
+::
+
+    worst hd3          -42.2 dBc  at ss_1v98_27c
+    worst hd5          -59.1 dBc  at ff_1v98_m40c
+    worst span         158.9 MHz  at ss_1v98_85c
+    worst lowest        33.0 MHz  at ss_1v62_m40c_low_rc
+    worst highest      443.3 MHz  at ff_1v98_85c
+    worst least          7.5 uA   at ss_1v62_m40c_low_rc
+    worst centre       108.8 uA   at ff_1v98_85c
+    worst supply       347.1 uA   at ff_1v98_85c
+    worst noise        356.4 uV   at ff_1v98_85c_high_rc
+    30 of 45 points composed
+
+
+Way A: a linearised V-to-I
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each input drives a flipped voltage follower. The follower's bias is fixed, so the shunt device
+under its source carries the bias less the current through the degeneration resistor, and the
+resistor sees the input difference without the pair's own compression. The ring current is a copy
+of the opposite side's shunt, so ring P rises with the input.
+
+.. list-table:: Way A, device by device
+   :header-rows: 1
+
+   * - device
+     - type
+     - W / L (um)
+     - reason
+   * - XNREF
+     - nfet_01v8
+     - 18.2 / 1
+     - IREF diode, 10 uA (as before)
+   * - XNBP, XPBD
+     - nfet_01v8, pfet_01v8
+     - 18.2 / 1, 10 / 2
+     - 10 uA copy into the pmos bias diode
+   * - XPBP, XPBN
+     - pfet_01v8
+     - 36 / 2
+     - 36 uA into each follower, above the 25 uA of signal current at full scale
+   * - XNIP, XNIN
+     - nfet_01v8_lvt
+     - 24 / 0.5
+     - input followers, sized as the former pair for the headroom at ss_1v62_m40c
+   * - XNTP, XNTN
+     - nfet_01v8
+     - 40 / 1
+     - shunt devices that close each follower's loop
+   * - XRDEG
+     - res_high_po
+     - 0.69 / 30
+     - about 14.6 kΩ between the follower sources
+   * - XNCP, XNCN
+     - nfet_01v8
+     - 20 / 1
+     - half copies of the opposite shunt
+   * - XPMP, XPMN; XPOP, XPON
+     - pfet_01v8_lvt
+     - 10 / 1; 40 / 1
+     - diode and 1:4 mirror into each ring, so the ring centre is twice the follower bias
+   * - XCCP, XCCN
+     - cap_mim_m3_1
+     - 8 x 8
+     - compensation at each follower drain, for phase margin
+
+The former tails, loads, floor branch, key and gain return pair were removed. The loop was broken
+at the shunt gates (inductor and capacitor of 1 G each) in an .ac run at zero input:
+
+.. list-table:: Way A, local loop gain
+   :header-rows: 1
+
+   * - corner
+     - differential: gain, unity, phase margin
+     - common mode: gain, unity, phase margin
+   * - tt_1v80_27c
+     - 47.3 dB, 300 MHz, 64.5 degrees
+     - 62.3 dB, 354 MHz, 58.0 degrees
+   * - ss_1v62_m40c
+     - 49.6 dB, 312 MHz, 64.1 degrees
+     - 62.0 dB, 358 MHz, 58.6 degrees
+   * - ff_1v98_85c
+     - 43.5 dB, 289 MHz, 65.2 degrees
+     - 62.1 dB, 352 MHz, 57.3 degrees
+
+Without the capacitors the phase margin was 37 to 44 degrees differential and 27 to 30 degrees in common mode.
+
+Composed over the same 20 points:
+
+::
+
+    worst hd3          -44.1 dBc  at ff_1v98_85c
+    worst hd5          -62.1 dBc  at ff_1v62_85c
+    worst span         172.9 MHz  at ss_1v62_85c
+    worst lowest        42.7 MHz  at ss_1v62_m40c_low_rc
+    worst highest      469.9 MHz  at ff_1v98_m40c
+    worst least          9.9 uA   at ss_1v62_m40c_low_rc
+    worst centre        83.0 uA   at fs_1v98_85c
+    worst supply       296.5 uA   at fs_1v98_85c
+    worst noise        413.8 uV   at ff_1v98_85c_high_rc
+    29 of 45 points composed
+
+
+Way A fails, and no sizing of it can pass with the drawn ring. A linear transconductor leaves the
+ring's own curvature in the tuning: expansive at tt and ss, compressive at ff. An ideal linear
+V-to-I with the corner spread of this circuit (centre and slope at ss 0.90 and 0.90 times those
+at tt, at ff 1.07 and 1.06 times), searched over centre 40 to 130 uA and slope 60 to
+240 uA/V with the ss span at least 200 MHz and the ff top at most 453 MHz, gives at best
+-44.3 dBc at ff_1v98_85c (centre 50 uA, 110 uA/V). At ss_1v62_85c no linear centre and slope
+reaches -52 dBc with a span of 200 MHz. The ring has no stretch straight enough to hold the ss
+span, because its slope peaks near 21 uA at tt and falls by half from 40 to 100 uA. The noise also
+rises: the follower bias sources and the 1:4 output mirrors enter the ring current directly.
+
+Way B: a key that follows the resistor, and a fixed floor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The key and the floor were taken off the supply. The floor is a fixed copy of IREF, so it no longer
+grows with heat (tt_1v80_85c) nor vanishes cold. The key compares a current referenced to
+res_high_po against the same 5.85 uA share of IREF: an nfet four times the IREF diode, with its
+gate on the IREF diode and a res_high_po under its source, carries the difference of the two gate
+voltages over the resistor. That current rises with temperature and with low resistance, so the
+key turns on at ff_1v98_85c and stays off at typical and slow silicon at 85 C and 1.98 V, where the
+former key took back span. The excess in the key diode is 0.42 uA at ff_1v98_85c, so the gain
+return tails copy it 35 times each.
+
+.. list-table:: Way B, changes from the committed transconductor
+   :header-rows: 1
+
+   * - device
+     - type
+     - W / L (um)
+     - change and reason
+   * - XNTP, XNTN
+     - nfet_01v8
+     - 58 / 1 (was 64.5)
+     - tails 10% smaller, so the pair compresses more against the expansion at ss and 85 C
+   * - XRDEG
+     - res_high_po
+     - 0.69 / 18 (was 19.8)
+     - more swing, for the ss span with the fixed floor
+   * - XPFLOOR, XRFLOOR, XNFLOOR, XPKEY
+     - 
+     - removed
+     - the floor branch across the supply and its copy into the key
+   * - XNFB, XPFB
+     - nfet_01v8, pfet_01v8
+     - 18.2 / 1, 4 / 1
+     - 10 uA copy of IREF into a pmos diode
+   * - XPFP, XPFN
+     - pfet_01v8
+     - 3.6 / 1 (was 3, from the floor diode)
+     - fixed floor into each ring, 9.0 uA at tt_1v80_27c, 9.1 uA at ff_1v98_m40c and 9.3 uA at
+       ff_1v98_85c
+   * - XNKR, XRKR
+     - nfet_01v8, res_high_po
+     - 72.8 / 1, 0.69 / 30
+     - key reference: 4.7, 5.2, 5.6 and 6.2 uA at tt_1v80_m40c, tt_1v80_27c, tt_1v80_85c and
+       ff_1v98_85c, 5.2 uA at ss_1v98_85c and 5.1 uA at ff_1v98_85c with high resistors
+   * - XPKD, XPKEY
+     - pfet_01v8
+     - 4 / 1, 4 / 1
+     - 1:1 copy of the reference into the key node
+   * - XNOFF
+     - nfet_01v8
+     - 10.65 / 1 (was 10.5)
+     - 5.85 uA offset, between tt and ff at 85 C
+   * - XNAUXTP, XNAUXTN
+     - nfet_01v8
+     - 35 / 1 each (was 1)
+     - gain of 35 on the key diode's excess
+
+The input pair, loads, output mirrors, key diode and gain return pair are unchanged.
+
+Composed over the same 20 points:
+
+::
+
+    worst hd3          -40.0 dBc  at ff_1v98_m40c
+    worst hd5          -57.3 dBc  at ff_1v98_27c
+    worst span         192.7 MHz  at ff_1v62_85c
+    worst lowest        35.2 MHz  at ff_1v98_m40c
+    worst highest      436.3 MHz  at ff_1v80_85c
+    worst least         11.3 uA   at ss_1v62_m40c_low_rc
+    worst centre       103.5 uA   at ff_1v98_85c
+    worst supply       329.4 uA   at ff_1v98_85c
+    worst noise        286.6 uV   at ff_1v98_85c
+    30 of 45 points composed
+
+
+Way B fails, but it shows where the key's cause lies. The fixed floor repairs the points that the
+former floor broke when hot: tt_1v80_85c goes from -43.0 to -83.2 dBc. Keyed by the resistor, the
+gain return turns off at ss_1v98_85c and tt_1v98_85c, where the span comes back to 287 and
+332 MHz, and at ff_1v98_27c, where the former key turned on with the supply and gave -44.1 dBc,
+it stays off and gives -56.9 dBc. It fails where the need for the key does not follow the
+resistor. ff_1v98_85c with high
+resistors needs the key (-52.6 dBc with the former key, -41.9 dBc without it) while its resistor
+reads like typical silicon, and ff_1v62_85c with low resistors must not have it (-58.7 dBc with the
+former key off, -42.6 dBc with the new key on). The key's cause is the fast ring at high supply, so
+it must follow the supply as well as fast silicon, and the resistor is the wrong reference for it.
+
+The fixed floor is too small where the fast ring meets a high supply cold. At ff_1v98_m40c the least
+ring current falls from 16.4 to 12.8 uA, the ring's low end bends, and the point gives -40.0 dBc
+and 35.2 MHz. The former floor, which follows the supply less both thresholds, held that point at
+-70.8 dBc. A larger fixed floor costs the ss span: from 6.8 to 9.0 uA (at tt_1v80_27c) it took ss_1v62_85c from 205.7
+to 198.6 MHz and lifted the ss low-resistor crossing only from 39.6 to 47.9 MHz. The floor must
+therefore be large cold on fast silicon at high supply and small hot on slow silicon, which neither
+a fixed copy of IREF nor the former floor gives. The slow points at 85 C and low supply
+(ss_1v62_85c, tt_1v62_85c) stay 3 to 4 dB short of -52 dBc, as in the baseline, because the hot
+slow ring expands more than the pair compresses there.
+
+The first sizing of this way (tails 64.5 um, floor 6.8 uA, degeneration 18 um) gave the same pattern: -41.2 dBc at
+ff_1v62_85c, 192.5 MHz at ss_1v62_85c and 49.1 MHz at the ss low-resistor crossing.
+
+Neither way meets the grid, so the committed transconductor is unchanged.
+
+Ring-side ways to a straight tuning
+-----------------------------------
+
+The ways below act on the ring alone. Each was screened on the composition of
+the ring-alone curve with the transconductor's currents at the nine knots, at a
+subset of the operating-range grid, first on the ss span (at least 200 MHz at
+the ss points), the lowest frequency at the cold points (at least 60 MHz) and
+the ff top (at most 453 MHz), then on the third harmonic (at most -52 dBc at
+every point). Nothing here was drawn, and no converter bench was run on it.
+
+Method
+~~~~~~
+
+The committed ring schematic has no wire loads since the ring was drawn, so it
+is far faster than the drawn ring. The curve bench gave these frequencies:
+
+.. list-table:: Committed schematic against the extracted ring (MHz)
+   :header-rows: 1
+
+   * - Point
+     - ICTL (uA)
+     - Schematic
+     - Extracted
+   * - ff_1v98_85c
+     - 110, 75, 29
+     - 906, 681, 149
+     - 350, 228, 68
+   * - ss_1v62_m40c
+     - 110, 75, 29
+     - 529, 456, 265
+     - 268, 215, 107
+
+Every variant was therefore made from the extracted netlist of the drawn ring
+(commit 12519eb), with the listed devices changed in width or model
+and every extracted capacitance kept. The widths of each device's fingers were
+scaled together, with their junction areas and perimeters. A resized bias
+device keeps the wire capacitance of the drawn one.
+
+The curve is a copy of the curve bench that sweeps 24 currents from 230 to
+3 uA. On the drawn ring it composes to -57.7 and -54.0 dBc at ss_1v62_m40c
+and ff_1v98_85c against -57.5 and -54.7 dBc from the full 42-point sweep, with
+the same span, lowest and highest frequency to 1 MHz. The transconductor is the
+committed catro_gm with the fast-corner key and the gain return pair removed
+(XPKEY, XNOFF, XNKEY, XNAUXP, XNAUXN, XNAUXTP, XNAUXTN), and its gm_dc
+currents were taken with the drawn ring's 10/1 bias diode for every variant.
+C1G below, simulated with its own bias sizes, composed within 1 MHz of C1's
+curves with the currents scaled by 1.05, and its third harmonic within 0.2 dB
+at ff_1v98_85c and 1.4 dB at ss_1v62_m40c, so a changed mirror ratio was
+screened by scaling the currents.
+
+Without the key the transconductor draws 224.6 uA at tt_1v80_27c against
+228.6 uA (gm_dc at zero input), and 246.9 uA against 347.1 uA at ff_1v98_85c.
+The transconductor's input-referred noise was not measured for these screens.
+The key's gain return pair raised it at ff from 169 to 299 uV (Budgets), so
+a way without the key is expected to lower it there, and a ring-side gain
+leaves the transconductor unchanged.
+
+Without the key the drawn ring gives -81.5 dBc at ss_1v98_85c and -62.7 dBc
+at tt_1v80_85c, against -45.2 and -43.0 dBc with it, while ff_1v98_85c falls
+from -54.7 to -40.2 dBc. At those points only the dome at fast silicon and
+high supply is left for the ring to remove.
+
+The subset is ss_1v62_m40c, ff_1v98_85c, tt_1v80_27c, ss_1v98_85c,
+tt_1v80_85c, tt_1v98_85c_high_rc, ff_1v62_m40c and the six cold points with
+low resistors and capacitors (ss and tt at 1.62, 1.80 and 1.98 V).
+
+Variants
+~~~~~~~~
+
+.. list-table:: Ring variants (widths and lengths in um, starving currents as multiples of ICTL)
+   :header-rows: 1
+
+   * - Variant
+     - XNDIODE, XNBIAS, XPDIODE
+     - Switches (XN, XP)
+     - Starving nfet, pfet
+   * - drawn
+     - 10/1, 15/1, 48/0.5
+     - nfet_01v8_lvt 1.26/0.15, pfet_01v8 3.78/0.15
+     - 1, 1
+   * - C1
+     - 12/1, 18/1, 19.2/0.5
+     - as drawn
+     - 0.83, 2.5
+   * - C1G
+     - 11.43/1, 18/1, 19.2/0.5
+     - as drawn
+     - 0.875, 2.63
+   * - C1S
+     - as C1
+     - nfet_01v8 1.26/0.15, pfet as drawn
+     - 0.83, 2.5
+   * - C1SW
+     - as C1
+     - nfet_01v8 1.68/0.15, pfet as drawn
+     - 0.83, 2.5
+   * - C1W
+     - as C1
+     - nfet_01v8_lvt 1.89/0.15, pfet_01v8 5.67/0.15
+     - 0.83, 2.5
+   * - C1SW2
+     - as C1
+     - nfet_01v8 1.89/0.15, pfet_01v8 5.67/0.15
+     - 0.83, 2.5
+   * - B6
+     - 10/1, 15/1, 16/0.5
+     - nfet as drawn, pfet_01v8_hvt 3.78/0.15
+     - 1, 3
+
+The starving devices themselves (10/1 nfets, 32/0.5 pfets) and the tap buffers
+are as drawn in every variant.
+
+A ring without a key
+~~~~~~~~~~~~~~~~~~~~
+
+.. list-table:: First screen, no key (hd3 in dBc, span, lowest and highest in MHz)
+   :header-rows: 1
+
+   * - Variant
+     - ss_1v62_m40c hd3, span, lowest, highest
+     - ff_1v98_85c hd3, span, lowest, highest
+   * - drawn
+     - -57.5, 210, 65, 275
+     - -40.2, 372, 57, 429
+   * - C1
+     - -61.8, 203, 64, 267
+     - -51.9, 353, 80, 433
+   * - C1G
+     - -62.0, 208, 67, 275
+     - -54.0, 364, 85, 449
+   * - C1S
+     - -60.0, 187, 60, 247
+     - -55.1, 338, 91, 428
+   * - C1SW
+     - -69.4, 183, 56, 239
+     - -70.8, 322, 81, 402
+   * - C1W
+     - -90.0, 182, 48, 231
+     - -45.1, 269, 59, 327
+   * - C1SW2
+     - -69.5, 171, 46, 217
+     - -52.6, 277, 64, 341
+   * - B6
+     - -52.2, 180, 60, 240
+     - -64.3, 336, 95, 431
+
+A regular-vt nfet switch (C1S, C1SW) or an hvt pfet switch (B6) removes the
+dome at ff, down to -70.8 dBc, but slows the ss ring at its top, where the
+switches and not the starving current set the edges, so the ss span falls to
+180 to 187 MHz. Wider switches (C1W, C1SW2) load the ring nodes more than they
+add drive and are slower at every corner, and the wider lvt nfet brings the
+dome back (-45.1 dBc). C1's mirror (pfets at three times the nfets) keeps the
+ss ring fast and moves the ff dome mostly out of the ff range. At 0.83 times
+ICTL it misses -52 dBc at ff by 0.1 dB, and at 0.875 times (C1G) it meets it
+with the ff top 4 MHz under its limit.
+
+.. list-table:: C1G over the subset, no key
+   :header-rows: 1
+
+   * - Point
+     - hd3 (dBc)
+     - Span (MHz)
+     - Lowest (MHz)
+     - Highest (MHz)
+     - Least current (uA)
+   * - ss_1v62_m40c
+     - -60.6
+     - 207
+     - 67
+     - 274
+     - 16.8
+   * - ff_1v98_85c
+     - -53.8
+     - 364
+     - 85
+     - 449
+     - 26.2
+   * - tt_1v80_27c
+     - -52.0
+     - 300
+     - 85
+     - 386
+     - 20.0
+   * - ss_1v98_85c
+     - -52.6
+     - 256
+     - 128
+     - 384
+     - 32.1
+   * - tt_1v80_85c
+     - -52.5
+     - 295
+     - 107
+     - 403
+     - 25.2
+   * - tt_1v98_85c_high_rc
+     - -60.4
+     - 289
+     - 124
+     - 413
+     - 33.7
+   * - ff_1v62_m40c
+     - -54.3
+     - 334
+     - 42
+     - 376
+     - 9.1
+   * - ss_1v62_m40c_low_rc
+     - -93.7
+     - 249
+     - 35
+     - 284
+     - 7.9
+   * - ss_1v80_m40c_low_rc
+     - -58.6
+     - 290
+     - 37
+     - 328
+     - 8.5
+   * - ss_1v98_m40c_low_rc
+     - -52.4
+     - 322
+     - 40
+     - 361
+     - 10.6
+   * - tt_1v62_m40c_low_rc
+     - -63.9
+     - 286
+     - 40
+     - 327
+     - 8.5
+   * - tt_1v80_m40c_low_rc
+     - -54.3
+     - 330
+     - 38
+     - 368
+     - 9.3
+   * - tt_1v98_m40c_low_rc
+     - -56.9
+     - 358
+     - 40
+     - 398
+     - 11.9
+
+The C1G figures are C1's curves composed with currents scaled by 1.05, except
+at ss_1v62_m40c and ff_1v98_85c (C1G simulated). C1G meets the ss span (207 MHz
+at ss_1v62_m40c) and the ff top (449 MHz at ff_1v98_85c) with almost no margin,
+sits on the third-harmonic limit (-51.97 dBc at tt_1v80_27c), and fails the
+lowest frequency at every cold point with low resistors (35 MHz at
+ss_1v62_m40c_low_rc) and at ff_1v62_m40c (42 MHz). The drawn ring with the key
+fails those points too (33 MHz at ss_1v62_m40c_low_rc). They are set by the
+transconductor's modulation depth, which reaches 0.89 there against 0.76 at
+ss_1v62_m40c, so the slow ring gets 7.5 to 11.3 uA. No
+ring curve that passes through the origin lifts them, and a fixed current added
+to ICTL (8 to 10 uA on C1) lifts them to 62 to 69 MHz but cuts the ss span to
+184 to 188 MHz and takes the ff top to 451 to 456 MHz, as the floor attempts
+recorded before. A ring of C1G's kind
+draws 397.5 uA at 72.5 uA of ICTL at tt_1v80_27c against 386.3 uA for the
+drawn ring, 11 uA more for each ring.
+
+C1G over the grid
+~~~~~~~~~~~~~~~~~
+
+C1G, the best ring without a key on the subset, was composed at 44 of the 45
+grid points, as C1's curves with the currents scaled by 1.05. fs_1v98_85c was
+not run.
+
+.. list-table:: C1G over the grid, no key
+   :header-rows: 1
+
+   * - Point
+     - hd3 (dBc)
+     - Span (MHz)
+     - Lowest (MHz)
+     - Highest (MHz)
+   * - ss_1v62_m40c
+     - -60.6
+     - 207
+     - 67
+     - 274
+   * - ss_1v62_27c
+     - -56.3
+     - 203
+     - 97
+     - 299
+   * - ss_1v62_85c
+     - -51.4
+     - 194
+     - 123
+     - 317
+   * - ss_1v80_m40c
+     - -56.1
+     - 239
+     - 75
+     - 314
+   * - ss_1v80_27c
+     - -52.6
+     - 236
+     - 103
+     - 339
+   * - ss_1v80_85c
+     - -50.2
+     - 230
+     - 127
+     - 357
+   * - ss_1v98_m40c
+     - -52.7
+     - 267
+     - 79
+     - 346
+   * - ss_1v98_27c
+     - -52.8
+     - 263
+     - 105
+     - 368
+   * - ss_1v98_85c
+     - -52.6
+     - 256
+     - 128
+     - 384
+   * - tt_1v62_m40c
+     - -59.3
+     - 259
+     - 62
+     - 320
+   * - tt_1v62_27c
+     - -53.9
+     - 260
+     - 88
+     - 349
+   * - tt_1v62_85c
+     - -49.5
+     - 256
+     - 112
+     - 368
+   * - tt_1v80_m40c
+     - -54.3
+     - 298
+     - 62
+     - 360
+   * - tt_1v80_27c
+     - -52.0
+     - 300
+     - 85
+     - 386
+   * - tt_1v80_85c
+     - -52.5
+     - 295
+     - 107
+     - 403
+   * - tt_1v98_m40c
+     - -55.6
+     - 327
+     - 61
+     - 388
+   * - tt_1v98_27c
+     - -58.3
+     - 323
+     - 85
+     - 409
+   * - tt_1v98_85c
+     - -62.0
+     - 314
+     - 107
+     - 421
+   * - ff_1v62_m40c
+     - -54.3
+     - 334
+     - 42
+     - 376
+   * - ff_1v62_27c
+     - -50.5
+     - 343
+     - 62
+     - 405
+   * - ff_1v62_85c
+     - -51.1
+     - 342
+     - 81
+     - 423
+   * - ff_1v80_m40c
+     - -54.3
+     - 374
+     - 37
+     - 411
+   * - ff_1v80_27c
+     - -60.6
+     - 374
+     - 59
+     - 433
+   * - ff_1v80_85c
+     - -66.8
+     - 366
+     - 79
+     - 445
+   * - ff_1v98_m40c
+     - -66.5
+     - 387
+     - 41
+     - 429
+   * - ff_1v98_27c
+     - -57.0
+     - 377
+     - 64
+     - 442
+   * - ff_1v98_85c
+     - -53.8
+     - 364
+     - 85
+     - 449
+   * - ss_1v62_m40c_low_rc
+     - -93.7
+     - 249
+     - 35
+     - 284
+   * - ss_1v80_m40c_low_rc
+     - -58.6
+     - 290
+     - 37
+     - 328
+   * - ss_1v98_m40c_low_rc
+     - -52.4
+     - 322
+     - 40
+     - 361
+   * - tt_1v62_m40c_low_rc
+     - -63.9
+     - 286
+     - 40
+     - 327
+   * - tt_1v80_m40c_low_rc
+     - -54.3
+     - 330
+     - 38
+     - 368
+   * - tt_1v98_m40c_low_rc
+     - -56.9
+     - 358
+     - 40
+     - 398
+   * - tt_1v62_85c_high_rc
+     - -50.2
+     - 232
+     - 131
+     - 363
+   * - tt_1v80_85c_high_rc
+     - -52.9
+     - 269
+     - 127
+     - 396
+   * - tt_1v98_85c_high_rc
+     - -60.4
+     - 289
+     - 124
+     - 413
+   * - ff_1v62_85c_high_rc
+     - -52.0
+     - 280
+     - 130
+     - 409
+   * - ff_1v80_85c_high_rc
+     - -60.9
+     - 306
+     - 120
+     - 426
+   * - ff_1v98_85c_high_rc
+     - -68.7
+     - 308
+     - 118
+     - 426
+   * - sf_1v80_27c
+     - -60.6
+     - 285
+     - 78
+     - 363
+   * - sf_1v62_m40c
+     - -77.4
+     - 242
+     - 55
+     - 297
+   * - sf_1v98_85c
+     - -68.3
+     - 297
+     - 100
+     - 397
+   * - fs_1v80_27c
+     - -46.9
+     - 312
+     - 92
+     - 404
+   * - fs_1v62_m40c
+     - -53.9
+     - 272
+     - 67
+     - 339
+
+C1G meets the ss span and the ff top everywhere except ss_1v62_85c (194 MHz),
+and fails 19 points. The third harmonic misses at eight of them, worst
+-46.9 dBc at fs_1v80_27c, then -49.5 dBc at tt_1v62_85c, -50.2 dBc at
+ss_1v80_85c and tt_1v62_85c_high_rc, -50.5 and -51.1 dBc at ff_1v62_27c and
+ff_1v62_85c, and -51.97 dBc at tt_1v80_27c. The hot
+points at 1.62 V are better than the drawn ring without the key (-47.7 dBc at
+ss_1v62_85c) but still outside. The lowest frequency misses at 11 points: the
+six cold points with low resistors (35 to 40 MHz), fast silicon at -40 C (37 to
+42 MHz), sf_1v62_m40c (55 MHz) and ff_1v80_27c (59 MHz). fs_1v80_27c, where the
+weak pfet switch meets pfets starved at 2.6 times ICTL, was not seen in the
+subset. C1G therefore does not meet the grid and is not a candidate by itself.
+
+Ring-referenced bias
+~~~~~~~~~~~~~~~~~~~~
+
+A replica ring, locked to the sample clock, sets one gain from ICTL to every
+starving device of both rings, so that a ring at the transconductor's
+zero-input current runs at a target frequency at every point. The composition
+closes the loop exactly: the knot currents are scaled by the gain that puts the
+ring's own curve at the target at the mean zero-input current, which scales
+centre and swing together. A fixed current can be added to ICTL ahead of the
+gain (a floor from IREF). The replica's mismatch to the rings, the wire loads
+that do not scale with a replica's widths, and the loop's own error are not in
+these figures.
+
+.. list-table:: Loop closed over the subset (worst figures, with their points)
+   :header-rows: 1
+
+   * - Ring, target, floor
+     - hd3 (dBc)
+     - ss span (MHz)
+     - Lowest (MHz)
+     - Highest (MHz)
+   * - drawn, 220 MHz, none
+     - -40.4, ff_1v98_85c
+     - 220, ss_1v62_m40c
+     - 38, ss_1v62_m40c_low_rc (53 at tt_1v80_27c)
+     - 387, ff_1v98_85c
+   * - C1, 220 MHz, none
+     - -44.4, ff_1v98_85c
+     - 222, ss_1v62_m40c
+     - 32, tt_1v98_m40c_low_rc
+     - 354, ff_1v98_85c
+   * - C1SW, 220 MHz, none
+     - -52.8, ss_1v62_m40c
+     - 211, ss_1v98_85c
+     - 36, tt_1v98_m40c_low_rc (69 at tt_1v80_27c)
+     - 338, ff_1v98_85c
+   * - C1SW, 230 MHz, 8 uA
+     - -55.3, ss_1v62_m40c
+     - 191, ss_1v62_m40c
+     - 62, tt_1v98_m40c_low_rc
+     - 341, ff_1v98_85c
+   * - C1SW, 240 MHz, 6 uA
+     - -52.4, ss_1v62_m40c
+     - 199.5, ss_1v62_m40c
+     - 60.2, tt_1v98_m40c_low_rc
+     - 355, ff_1v98_85c
+
+The drawn ring and C1 were screened on the six points with baseline curves
+(drawn) or on the whole subset (C1). The loop gives fast silicon less current,
+which moves ff down into the convex low end of any ring with lvt nfet
+switches, so the drawn ring and C1 lose ff (-40.4 and -44.4 dBc), and the
+drawn ring's slow ring at tt_1v80_27c falls to 53 MHz. C1SW keeps ff straight
+at low current. The loop gives slow silicon more current (a gain of 1.5 to
+1.6 at ss_1v62_m40c), where the ss ring compresses, so the ss span grows
+little and the ss third harmonic falls as the target rises (-57.1 dBc at
+200 MHz, -51.4 dBc at 230 MHz). Without a floor the cold points with low
+resistors stay at 36 to 42 MHz, as without the loop, and a floor large enough
+to lift them costs the ss span. No target and floor met all four screens on
+the subset. The nearest, 240 MHz with 6 uA, misses the ss span by 0.5 MHz
+with no margin on the other three, and 242 MHz with 6 uA gives -52.0 dBc,
+199.9 MHz, 61.0 MHz and 358 MHz. Removing the transconductor's floor branch as
+well made no setting better (52 MHz lowest at 240 MHz with 6 uA).
+
+The replica's current was not simulated. A full-size copy of the ring cell
+would add about 0.28 mA. A quarter-width replica run at a quarter of the
+current would add about 0.07 mA by that figure, plus the frequency detector,
+against the 0.22 mA left under the 1.5 mA limit. With the loop the rings' own
+current moves with the gain (0.94 at tt_1v80_27c for 240 MHz with 6 uA, so
+about the same as today at typical, and 1.6 at ss_1v62_m40c). C1SW draws
+359.1 uA at 72.5 uA of ICTL at tt_1v80_27c, 27 uA less than the drawn ring,
+at 238 against 269 MHz. Neither the variable gain nor the frequency detector
+was designed.
+
+A replica loop would need these rows in both start-up configurations, at every
+corner:
+
+.. list-table:: Rows a ring-referenced bias would need
+   :header-rows: 1
+
+   * - Row
+     - Holds
+   * - replica start-up
+     - the replica oscillates and the loop settles within the start-up window
+       from a supply ramp with no initial condition, with the gain started
+       where both rings run at the least current
+   * - replica mode
+     - 15 times the delay from a rise of the replica's T0 to the next rise of
+       its T2, over its period, between 0.7 and 1.5, with a three-wave start
+       of the replica that must fail it
+   * - locked centre
+     - each converter ring's zero-input frequency within its limits of the
+       target after lock, because a replica in its third mode locks the rings
+       at about a third of their current
+   * - loop stability
+     - the loop's step response settles without ringing at every point
+
+What was run
+~~~~~~~~~~~~
+
+Ring curves (24 currents) of the drawn ring at ss_1v62_m40c and ff_1v98_85c,
+with the others taken from the baseline curves of the same ring (full sweep)
+at tt_1v80_27c, ss_1v98_85c, tt_1v80_85c and ss_1v62_m40c_low_rc. The committed
+schematic at ss_1v62_m40c and ff_1v98_85c. C1 at 44 grid points (all but
+fs_1v98_85c) and C1SW over the subset of 13 points. C1G, C1S, C1W, C1SW2 and
+B6 at ss_1v62_m40c and ff_1v98_85c only. gm_dc without the key at 45 points,
+and with the key and without the floor branch at the 13 points. The ring
+supply current at tt_1v80_27c for the drawn ring, C1G and C1SW. The 71 curve
+runs took 84 to 306 s of CPU each. No start-up, mode, aperture, noise, span,
+dc or model run was made on any variant, no variant was drawn, and the loop
+was composed only, never simulated.
+
+Outcome of the ways
+~~~~~~~~~~~~~~~~~~~
+
+Four ways of three kinds were screened on the composition: a V-to-I
+linearised by local feedback (way A), a key and floor that follow another
+quantity (way B, the resistor and a fixed copy of IREF), a ring that needs no
+key (C1G and the switch variants) and a ring-referenced bias (a replica loop
+closed in the composition). None meets the grid. Way A leaves the ring's own
+curvature in the tuning (-44.1 dBc at ff_1v98_85c) and doubles the noise (up
+to 414 uV). Way B restores the hot typical points and the span where the key
+used to turn on, but fails where the need for the key does not follow the
+resistor (-40.0 dBc at ff_1v98_m40c). C1G fails 19 of 44 points (-46.9 dBc at
+fs_1v80_27c, 35 MHz at the cold low-resistor points), and the nearest replica
+loop misses the ss span by 0.5 MHz with no margin elsewhere. Every way misses
+the lowest frequency at the cold low-resistor points, which is set by the
+transconductor's modulation depth there and not by the ring. The committed
+design is therefore unchanged, its misses stand in the pending list with their
+worst points, and the composed figures above cover 20 points for ways A and B
+and the listed subset and 44 points for the ring ways, not the whole grid.
+
+Slow-end aperture window too short for cold rings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first grid run measured the aperture at the slow end of ring P in a
+window that held two periods at 60 MHz. At ff_1v62_m40c, ff_1v80_m40c and
+ss_1v62_m40c_low_rc the slow ring ran at 32 to 37 MHz, so the window held
+fewer than two rising crossings of T0, the offset could not be taken, and the
+whole point gave no figures. The window now holds two periods at 30 MHz, and
+those three points were run again (commit 6f41643) and give figures. The knots
+and the span bench already timed each ring from all 30 tap crossings, so they
+were not affected.

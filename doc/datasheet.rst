@@ -63,6 +63,14 @@ The converter is characterised at three corners of process, supply and
 temperature: tt_1v80_27c, ss_1v62_m40c (with high resistor and capacitor
 corners) and ff_1v98_85c (with low ones). Each block's shortest bench was also
 run at the crossings of the supply and temperature ranges, as recorded in Crossings.
+The model bench was run at every point of the operating-range grid by ``make
+pvt``, and its table follows. The rows hold at the three corners but not over
+the whole range: 10 of the 45 points miss the SNDR row, 6 the span, 16 the
+lowest frequency, and the aperture offset leaves 0.3 LSB at sf, fs and the
+slow end of the hot fast points (Limitations). Three of the worst points run
+in CI in a configuration of their own (signoff/range.toml).
+
+.. include:: pvt.rst
 
 Output code
 -----------
@@ -524,6 +532,13 @@ move by a few tenths of a dB with the noise draw.
      - -54.1
      - -0.26
 
+A second run of ``make mismatch-sndr`` on commit 6f41643, where the model
+takes the aperture offset measured at both ends of the ring's range, gave SNDR
+from 48.66 to 53.80 dB, the worst again in sample 4, and a second harmonic
+of -51.1 dBc there, against -54.9 dBc in the earlier run, so one sample of 8
+misses the -56 dBc budget line. The per-sample table above is from the
+earlier run.
+
 ``make mismatch-sndr`` runs the model bench on both rings' own knots from
 each of the 8 fixed-seed mismatch samples at tt_1v80_27c, with each sample's
 own noise estimates and aperture offset. The table above is from that target
@@ -660,6 +675,19 @@ flops' setup. The test-mode word at ff_1v98_85c counted 181 edges of ring P
 against 180 in the transient (limit 1 count), where both ends of the window
 pass a synchronizer. The tuning third harmonic at tt_1v80_27c is -53.7 dBc
 against -52.
+
+Over the operating range the design misses rows at many points (Operating
+range). Heat and high supply compress the tuning, because the floor branch
+and the fast-corner key follow VDD less both thresholds: the worst SNDR is
+41.8 dB at ss_1v98_27c (third harmonic -42.1 dBc). The key also turns on for
+slow and typical silicon at 1.98 V and 85 C and takes the span to 158.9 MHz
+at ss_1v98_85c. Cold, the floor vanishes and the slow ring falls to 32.2 MHz
+at ff_1v80_m40c and to 33 to 37 MHz at every cold point with low resistors.
+The aperture offset reaches +0.76 LSB at sf_1v62_m40c and -0.56 LSB at
+fs_1v62_m40c. Four ways of three kinds were screened on the composition and
+none met the grid (design notes), so each miss stands in the pending list
+with its worst point. The point sf_1v98_85c gave no figures, because its run
+did not finish inside signoff's time limit on a loaded machine.
 
 Two crossings outside the three corners of the specification miss a row and
 stand in the project's pending list (Crossings). At ss transistors with low

@@ -554,9 +554,14 @@ Supply sensitivity
 
 ``make supply`` measures the knots of gm and both extracted rings at VDD and
 50 mV either side, and gives the output code's shift per 10 mV of supply.
-The corners were run on commit 69de657 and the mismatch samples at
-tt_1v80_27c on commit 4c014f5, both with the present circuits. The generated
-page Supply sensitivity (doc/supply.rst) lists every run.
+The table below was run on commit 69de657 (corners) and 4c014f5 (mismatch
+samples at tt_1v80_27c), both with the present circuits. A second run on
+commit 6f41643, with each ring timed from all 30 tap crossings, agreed within
+0.003 LSB at tt and ss and on 7 samples (-0.389 to -0.362, -0.009 to +0.026 and
++0.356 to +0.394 LSB), while its ff_1v98_85c run and sample 1 did not finish
+inside signoff's 40 minutes on a machine loaded by the range grid and are
+listed as failed in the generated page Supply sensitivity, so the ff figures
+below are from the first run only.
 
 .. list-table:: Output code shift per 10 mV of supply (LSB)
    :header-rows: 1

@@ -30,29 +30,25 @@ below is on its extracted netlist, with the transconductor, samplers and
 counters on their schematics. signoff marks these rows "on the schematic"
 because of those blocks, and the Source column says what was simulated. SNDR
 comes from the real-number model on the knots, noise estimates and aperture
-offset that its bench measured on that netlist at each corner. Each row gives
+offsets that its bench measured on that netlist at each corner. Each row gives
 its worst figure over the corners, where it was found and its margin to the
-limit. The table was written by tools/results.py from spec/table.md of the CI
-run of commit 86002df (bash .ci/run in a clean clone with an empty HOME, 3830 s
-of signoff wall time on 8 cores). Every binding row is met at every corner,
-and the two stretch rows (SNDR of 54 dB at tt, span of 280 MHz) are missed.
-That run failed on one planted fault, because the start-up
-bench's mode script voided the runs in which the fault stopped the rings,
-which commit 99aec87 mends. The CI run of 99aec87 (4465 s of signoff wall time) printed the same figures and ended SIGNOFF PASS for both configurations. Crossings outside the
-three corners that still miss a row stand in signoff/pending, and the
-datasheet (doc/datasheet.rst) gives every row at every corner.
+limit. The tables were written by tools/results.py from spec/table.md of the
+CI run of commit b449309 (bash .ci/run in a clean clone with an empty HOME,
+3477 s of signoff wall time on 8 cores, exit 0). The converter and the drawn
+ring end SIGNOFF PASS: every binding row is met at tt_1v80_27c, ss_1v62_m40c
+and ff_1v98_85c, and the two stretch rows are missed.
 
 | Row | Limit | Worst | Unit | Where | Source | Margin | Status |
 |---|---|---|---|---|---|---|---|
-| Ring P frequency span between full-scale inputs | at least 200 | 209.89 | MHz | ss_1v62_m40c | extracted ring | +9.89 MHz (+5%) | met on the schematic |
-| Ring N frequency span between full-scale inputs | at least 200 | 209.89 | MHz | ss_1v62_m40c | extracted ring | +9.89 MHz (+5%) | met on the schematic |
-| Ring P lowest frequency over the full-scale range | at least 60 | 65.35 | MHz | ss_1v62_m40c | extracted ring | +5.35 MHz (+9%) | met on the schematic |
-| Ring N lowest frequency over the full-scale range | at least 60 | 65.35 | MHz | ss_1v62_m40c | extracted ring | +5.35 MHz (+9%) | met on the schematic |
-| Ring P span, stretch goal | at least 280 | 209.89 | MHz | ss_1v62_m40c | extracted ring | -70.1 MHz (-25%) | missed on the schematic (stretch) |
-| Ring N span, stretch goal | at least 280 | 209.89 | MHz | ss_1v62_m40c | extracted ring | -70.1 MHz (-25%) | missed on the schematic (stretch) |
+| Ring P frequency span between full-scale inputs | at least 200 | 209.92 | MHz | ss_1v62_m40c | extracted ring | +9.92 MHz (+5%) | met on the schematic |
+| Ring N frequency span between full-scale inputs | at least 200 | 209.92 | MHz | ss_1v62_m40c | extracted ring | +9.92 MHz (+5%) | met on the schematic |
+| Ring P lowest frequency over the full-scale range | at least 60 | 65.413 | MHz | ss_1v62_m40c | extracted ring | +5.41 MHz (+9%) | met on the schematic |
+| Ring N lowest frequency over the full-scale range | at least 60 | 65.413 | MHz | ss_1v62_m40c | extracted ring | +5.41 MHz (+9%) | met on the schematic |
+| Ring P span, stretch goal | at least 280 | 209.92 | MHz | ss_1v62_m40c | extracted ring | -70.1 MHz (-25%) | missed on the schematic (stretch) |
+| Ring N span, stretch goal | at least 280 | 209.92 | MHz | ss_1v62_m40c | extracted ring | -70.1 MHz (-25%) | missed on the schematic (stretch) |
 | Encoded phase against the ring's own tap crossings, every sample, mismatch run | at most 2 | 2 | LSB | tt_1v80_27c vdiff=0.4 sample 6 | extracted ring | +0 LSB (+0%) | met on the schematic |
-| SNDR over 5 MHz, 1 MHz input at -6 dBFS (model) | at least 46 | 50.097 | dB | ff_1v98_85c | model | +4.1 dB (+9%) | met on the schematic |
-| SNDR at typical, stretch goal (model) | at least 54 | 52.099 | dB | tt_1v80_27c | model | -1.9 dB (-4%) | missed on the schematic (stretch) |
+| SNDR over 5 MHz, 1 MHz input at -6 dBFS (model) | at least 46 | 50.263 | dB | ff_1v98_85c | model | +4.26 dB (+9%) | met on the schematic |
+| SNDR at typical, stretch goal (model) | at least 54 | 52.065 | dB | tt_1v80_27c | model | -1.94 dB (-4%) | missed on the schematic (stretch) |
 | Mean code over 32 samples, model against transistors, at each of five DC levels | at most 1 | 0.1875 | LSB | tt_1v80_27c | extracted ring | +0.812 LSB (+81%) | met on the schematic |
 | Each ring's output code against its own tap crossings, every sample (transistors) | at most 4 | 1 | LSB | tt_1v80_27c | extracted ring | +3 LSB (+75%) | met on the schematic |
 | Samples flagged as garbled by the encoder (transistors) | at most 0 | 0 |  | tt_1v80_27c | extracted ring | +0 | met on the schematic |
@@ -70,16 +66,37 @@ datasheet (doc/datasheet.rst) gives every row at every corner.
 | Stale window of the sampled Gray count after the rising crossing of T0, fastest ring of the corner | at least 0, at most 6 | 0.75465 | LSB | ff_1v98_85c | schematic | +0.755 LSB | met on the schematic |
 | Delay of the sampled flag after the rising crossing of T5, fastest ring of the corner | at least -1, at most 6 | 0.16989 | LSB | ss_1v62_m40c | schematic | +1.17 LSB (+117%) | met on the schematic |
 | Falling-tap sampling instant less the rising one, ring P at +0.4 V, tap buffers and flop setup on transistors | at least -0.3, at most 0.3 | 0.1807 | LSB | ff_1v98_85c | extracted ring | +0.119 LSB (+40%) | met on the schematic |
-| Third harmonic of the differential tuning at -6 dBFS, from the knots (transistors) | at most -52 | -53.674 | dBc | tt_1v80_27c | extracted ring | +1.67 dBc (+3%) | met on the schematic |
-| Fifth harmonic of the differential tuning at -6 dBFS, from the knots (transistors) | at most -52 | -71.585 | dBc | tt_1v80_27c | extracted ring | +19.6 dBc (+38%) | met on the schematic |
+| Third harmonic of the differential tuning at -6 dBFS, from the knots (transistors) | at most -52 | -53.763 | dBc | tt_1v80_27c | extracted ring | +1.76 dBc (+3%) | met on the schematic |
+| Fifth harmonic of the differential tuning at -6 dBFS, from the knots (transistors) | at most -52 | -70.906 | dBc | tt_1v80_27c | extracted ring | +18.9 dBc (+36%) | met on the schematic |
 | Slow ring at +0.4 V in every mismatch sample | at least 60 | 64.086 | MHz | tt_1v80_27c vdiff=0.4 sample 6 | extracted ring | +4.09 MHz (+7%) | met on the schematic |
 | Each ring after its start from the supply ramp: 15 times the delay from a rise of T0 to the next rise of T2, over the period, which is 1 in the fundamental mode and 3 in the third | at least 0.7, at most 1.5 | 0.96885 |  | ss_1v62_m40c | extracted ring | +0.269 (+38%) | met on the schematic |
-| Drawn ring alone oscillating after the supply ramp, from no initial condition, at a bench starving current no higher than the least that the transconductor delivers at that corner | at most 100 | 78.425 | ns | ss_1v62_m40c | ring alone | +21.6 ns (+22%) | met |
-| Drawn ring alone after its start from the supply ramp: 15 times the delay from a rise of T0 to the next rise of T2, over the period, which is 1 in the fundamental mode and 3 in the third | at least 0.7, at most 1.5 | 0.9726 |  | ss_1v62_m40c | ring alone | +0.273 (+39%) | met |
+| Drawn ring alone oscillating after the supply ramp, from no initial condition, at a bench starving current no higher than the least that the transconductor delivers at that corner | at most 100 | 78.425 | ns | ss_1v62_m40c | extracted ring | +21.6 ns (+22%) | met |
+| Drawn ring alone after its start from the supply ramp: 15 times the delay from a rise of T0 to the next rise of T2, over the period, which is 1 in the fundamental mode and 3 in the third | at least 0.7, at most 1.5 | 0.9726 |  | ss_1v62_m40c | extracted ring | +0.273 (+39%) | met |
 
 The last two rows are the drawn ring alone (signoff/ring.toml), which also
 passes DRC in the kit's KLayout deck and Magic's full rules and matches its
 schematic in LVS.
+
+Over the operating range the rows do not hold. `make pvt` ran the model
+bench at 45 points of 1.62 to 1.98 V, -40 to 85 C, slow, typical, fast and
+skewed silicon with their resistor corners: 10 points miss the SNDR row (worst
+41.8 dB at ss_1v98_27c), 6 the span (158.9 MHz at ss_1v98_85c), 16 the lowest
+frequency (32.2 MHz at ff_1v80_m40c), and the aperture offset reaches
++0.76 LSB at sf_1v62_m40c (doc/pvt.rst, doc/datasheet.rst). Three of those
+points run in CI in signoff/range.toml, which ends SIGNOFF OPEN with its
+misses in signoff/pending:
+
+| Row | Limit | Worst | Unit | Where | Source | Margin | Status |
+|---|---|---|---|---|---|---|---|
+| SNDR over 5 MHz, 1 MHz input at -6 dBFS, at the range's worst points (model) | at least 46 | 41.772 | dB | ss_1v98_27c | model | -4.23 dB (-9%) | missed on the schematic |
+| Ring P frequency span between full-scale inputs at the range's worst points | at least 200 | 157.96 | MHz | ss_1v98_85c | extracted ring | -42 MHz (-21%) | missed on the schematic |
+| Ring N frequency span between full-scale inputs at the range's worst points | at least 200 | 157.96 | MHz | ss_1v98_85c | extracted ring | -42 MHz (-21%) | missed on the schematic |
+| Ring P lowest frequency at the range's worst points | at least 60 | 34.011 | MHz | tt_1v80_m40c_low_rc | extracted ring | -26 MHz (-43%) | missed on the schematic |
+| Ring N lowest frequency at the range's worst points | at least 60 | 34.011 | MHz | tt_1v80_m40c_low_rc | extracted ring | -26 MHz (-43%) | missed on the schematic |
+| Ring P highest frequency at the range's worst points | at most 453 | 377.91 | MHz | ss_1v98_85c | extracted ring | +75.1 MHz (+17%) | met on the schematic |
+| Ring N highest frequency at the range's worst points | at most 453 | 377.91 | MHz | ss_1v98_85c | extracted ring | +75.1 MHz (+17%) | met on the schematic |
+| Falling-tap sampling instant less the rising one at the fastest ring P, range's worst points | at least -0.3, at most 0.3 | -0.089139 | LSB | ss_1v98_85c | extracted ring | +0.211 LSB (+70%) | met on the schematic |
+| Falling-tap sampling instant less the rising one at the slowest ring P, range's worst points | at least -0.3, at most 0.3 | 0.20066 | LSB | ss_1v98_27c | extracted ring | +0.0993 LSB (+33%) | met on the schematic |
 
 ![SNDR against input level at tt_1v80_27c (model)](doc/sndr_level.png)
 

@@ -102,3 +102,10 @@ def test_configurations_hold_the_points():
     gm = compose_grid.gm_config(points, "build/ways/x/cells", noise=True)
     assert 'schematic = "build/ways/x/cells/{cell}.spice"' in gm
     assert 'name = "gm_noise"' in gm and 'res = "low"' in gm
+
+
+def test_committed_cells_run_in_the_converter_configuration():
+    points = [point for point in compose_grid.grid.points() if point[0] == "ff_1v62_85c"]
+    text = compose_grid.gm_config(points, None, noise=False)
+    assert text.startswith('include = "signoff/catro.toml"')
+    assert "[library]" not in text and 'name = "ff_1v62_85c"' in text

@@ -45,7 +45,7 @@ class PointError(Exception):
 # configurations
 
 def corner_text(points):
-    return "\n".join(grid.corner_lines([point for point in points]))
+    return "\n".join(grid.corner_lines(points))
 
 
 def curve_config(points):
@@ -53,16 +53,20 @@ def curve_config(points):
 
 
 def gm_config(points, schematic, noise):
-    """The converter's cells from the given folder, with the gm_dc bench and the grid's corners.
+    """The gm_dc bench at the grid's corners, with the committed cells or those of the given folder.
 
-    The locked configuration cannot take a second schematic path, so this one includes only its
-    limits and repeats the library, the drawn ring's layout and the benches that it runs.
+    The converter's configuration cannot take a second schematic path, so a variant's configuration
+    includes only its limits and repeats the library, the drawn ring's layout and the gm_dc bench.
     """
-    lines = ['include = "signoff/catro.limits.toml"', "",
-             "[library]", f"cells = {list(CELLS)}".replace("'", '"'), f'schematic = "{schematic}/{{cell}}.spice"', "",
-             "[[cell]]", 'name = "catro_ring"', 'layout = "build/gds/catro_ring.gds"', "",
-             "[spice]", 'init = ["set num_threads=1"]', "",
-             "[[bench]]", 'name = "gm_dc"', 'deck = "benches/gm_dc.sp"', "minutes = 10", ""]
+    if schematic:
+        lines = ['include = "signoff/catro.limits.toml"', "",
+                 "[library]", f"cells = {list(CELLS)}".replace("'", '"'),
+                 f'schematic = "{schematic}/{{cell}}.spice"', "",
+                 "[[cell]]", 'name = "catro_ring"', 'layout = "build/gds/catro_ring.gds"', "",
+                 "[spice]", 'init = ["set num_threads=1"]', "",
+                 "[[bench]]", 'name = "gm_dc"', 'deck = "benches/gm_dc.sp"', "minutes = 10", ""]
+    else:
+        lines = ['include = "signoff/catro.toml"', ""]
     if noise:
         lines += ["[[bench]]", 'name = "gm_noise"', 'command = "python3 tools/compose_grid.py --noise-bench"',
                   'cell = ["catro_gm", "catro_ring"]', "minutes = 10", ""]
@@ -261,7 +265,7 @@ def main(argv=None):
         with open(stamp_path, "w") as handle:
             handle.write(f"{stamp} cells/catro_ring.spice, layout/ring.py and benches/ring_curve.sp\n")
 
-    schematic, names = "cells", None
+    schematic, names = None, None
     if args.gm:
         names = device_names(args.gm)
         schematic = variant_folder(args.gm, out)

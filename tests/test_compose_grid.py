@@ -109,3 +109,10 @@ def test_committed_cells_run_in_the_converter_configuration():
     text = compose_grid.gm_config(points, None, noise=False)
     assert text.startswith('include = "signoff/catro.toml"')
     assert "[library]" not in text and 'name = "ff_1v62_85c"' in text
+
+
+def test_missing_saved_run_or_curve_fails(tmp_path):
+    with pytest.raises(compose_grid.PointError, match="no saved gm_dc run"):
+        compose_grid.saved_log(str(tmp_path), "gm_dc", "tt_1v80_27c")
+    with pytest.raises(compose_grid.PointError, match="no ring curve"):
+        compose_grid.curve_log("tt_1v80_27c", str(tmp_path), "unused.toml", str(tmp_path), measure=False)

@@ -107,13 +107,18 @@ def simulate(config, bench, point, folder):
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "sim.out"), "w") as handle:
         handle.write(result.stdout + result.stderr)
-    # a deck bench logs to run.log, a command bench to command.log
-    logs = [os.path.join(folder, "spec", bench, point, name) for name in ("run.log", "command.log")]
-    log = next((path for path in logs if os.path.exists(path)), None)
-    if result.returncode != 0 or not log:
+    if result.returncode != 0:
         tail = " / ".join((result.stdout + result.stderr).strip().splitlines()[-2:])
         raise PointError(f"{bench} run failed ({tail[:160]})")
-    return log
+    return saved_log(folder, bench, point)
+
+
+def saved_log(folder, bench, point):
+    for name in ("run.log", "command.log"):
+        path = os.path.join(folder, "spec", bench, point, name)
+        if os.path.exists(path):
+            return path
+    raise PointError(f"no saved {bench} run in {folder}")
 
 
 def ensure_variant(log, names):
@@ -125,9 +130,11 @@ def ensure_variant(log, names):
         raise PointError(f"the simulated transconductor lacks {', '.join(missing[:4])}, not the variant")
 
 
-def curve_log(point, curves, config, out):
+def curve_log(point, curves, config, out, measure=True):
     path = os.path.join(curves, f"{point}.log")
     if not os.path.exists(path):
+        if not measure:
+            raise PointError(f"no ring curve at {path}")
         log = simulate(config, "curve", point, os.path.join(out, "runs", f"curve.{point}"))
         shutil.copyfile(log, path)
     return path
@@ -216,6 +223,8 @@ def options(argv):
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--noise", action="store_true", help="add the transconductor's input-referred noise")
     parser.add_argument("--out", default=os.path.join(ROOT, "build", "compose_grid"))
+    parser.add_argument("--measured-only", action="store_true", help="use only the curves already in the folder")
+    parser.add_argument("--saved", action="store_true", help="compose again from the runs saved in the out folder")
     parser.add_argument("--noise-bench", action="store_true", help=argparse.SUPPRESS)
     return parser.parse_args(argv)
 
@@ -275,18 +284,22 @@ def main(argv=None):
     with open(configs["gm"], "w") as handle:
         handle.write(gm_config(points, schematic, args.noise))
 
+    def run(bench, name):
+        folder = os.path.join(out, "runs", f"{bench}.{name}")
+        if args.saved:
+            log = saved_log(folder, bench, name)
+        else:
+            log = simulate(configs["gm"], bench, name, folder)
+        if names:
+            ensure_variant(log, names)
+        return log
+
     def point_result(point):
         name = point[0]
         try:
-            gm_log = simulate(configs["gm"], "gm_dc", name, os.path.join(out, "runs", f"gm_dc.{name}"))
-            if names:
-                ensure_variant(gm_log, names)
-            noise_log = None
-            if args.noise:
-                noise_log = simulate(configs["gm"], "gm_noise", name, os.path.join(out, "runs", f"gm_noise.{name}"))
-                if names:
-                    ensure_variant(noise_log, names)
-            curve_path = curve_log(name, curves, configs["curve"], out)
+            gm_log = run("gm_dc", name)
+            noise_log = run("gm_noise", name) if args.noise else None
+            curve_path = curve_log(name, curves, configs["curve"], out, not (args.measured_only or args.saved))
             return name, figures(curve_path, gm_log, noise_log), None
         except (PointError, WaveError) as error:
             return name, None, str(error)

@@ -104,10 +104,11 @@ def read_point(out, name):
 def simulate(config, out, name, commit):
     folder = os.path.join(out, name)
     os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, "commit.txt"), "w") as handle:
-        handle.write(commit + "\n")
     result = subprocess.run(["signoff", "sim", config, BENCH, "--corner", name, "--out", folder],
                             cwd=ROOT, capture_output=True, text=True)
+    # written after the run, because signoff empties its out folder first
+    with open(os.path.join(folder, "commit.txt"), "w") as handle:
+        handle.write(commit + "\n")
     with open(os.path.join(folder, "sim.out"), "w") as handle:
         handle.write(result.stdout + result.stderr)
     return read_point(out, name)

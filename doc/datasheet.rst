@@ -691,8 +691,7 @@ at ff_1v80_m40c and to 33 to 37 MHz at every cold point with low resistors.
 The aperture offset reaches +0.76 LSB at sf_1v62_m40c and -0.56 LSB at
 fs_1v62_m40c. Four ways of three kinds were screened on the composition and
 none met the grid (design notes), so each miss stands in the pending list
-with its worst point. The point sf_1v98_85c gave no figures, because its run
-did not finish inside signoff's time limit on a loaded machine.
+with its worst point.
 
 Two crossings outside the three corners of the specification miss a row and
 stand in the project's pending list (Crossings). At ss transistors with low

@@ -1495,7 +1495,9 @@ of the design as it stood (transconductor with the floor branch, the
 fast-corner key and the gain return pair, the drawn ring) at the 45 points of
 the operating-range grid, on commit 1224321, with the three points whose slow
 ring fell below about 57 MHz run again on commit 6f41643, where the slow-end
-aperture window was lengthened to hold two periods at 30 MHz. That table is
+aperture window was lengthened to hold two periods at 30 MHz. sf_1v98_85c,
+whose run had not finished inside signoff's time limit on a loaded machine,
+was run alone on commit 20eef83, with the same circuits. That table is
 kept below as the baseline against which every later way is judged.
 
 Baseline grid (SNDR in dB from the model, hd3 in dBc, span, lowest and highest
@@ -1544,7 +1546,7 @@ frequency of the knots in MHz, aperture offset of ring P in LSB at +0.4 V and
     ff_1v98_85c_high_rc      48.8  -52.8  187.8  232.6   420.4  +0.199  +0.308    356
     sf_1v80_27c              50.9  -52.7  301.0   69.7   371.2  +0.573  +0.567    181
     sf_1v62_m40c             54.8  -70.1  247.6   56.1   304.2  +0.659  +0.759    178
-    sf_1v98_85c            failed: no sndr_db (signoff: row aperture_offset, not measured: 1 of 1 runs gave no value: at sf_1
+    sf_1v98_85c              47.2  -49.1  185.1  223.4   408.5  +0.534  +0.613    298
     fs_1v80_27c              52.2  -54.1  317.0   70.0   387.6  -0.442  -0.044    178
     fs_1v62_m40c             54.4  -57.7  273.6   58.2   332.6  -0.556  -0.140    175
     fs_1v98_85c              45.5  -46.6  186.2  229.0   415.2  -0.343  -0.112    306
@@ -1557,7 +1559,7 @@ The misses fall into four groups, each with its own cause.
   expansive low end (at tt_1v80_85c the least current rises from 19 to
   33 uA), and the pair's compression is no longer cancelled. The third
   harmonic reaches -42.1 dBc at ss_1v98_27c and -43.1 dBc at tt_1v80_85c, and
-  18 of the 45 points miss -52 dBc, 9 of them the SNDR row.
+  20 of the 45 points miss -52 dBc, 10 of them the SNDR row.
 - Where the key turns on without fast silicon it takes the span. The key
   follows the same quantity, so at ss_1v98_85c and tt_1v98_85c it returns
   gain on rings that already expand, and the span falls to 159 and 187 MHz.

@@ -95,3 +95,8 @@ def test_report_lists_a_failed_point_and_marks_misses(tmp_path):
 def test_a_rerun_names_its_own_commit():
     text = pvt.commits_text({"a": "abc1234", "b": "abc1234", "c": "def5678"})
     assert text == "commit abc1234 (and c on commit def5678)"
+
+
+def test_two_reruns_name_their_commits_in_one_list():
+    text = pvt.commits_text({"a": "abc1234", "b": "abc1234", "c": "def5678", "d": "def5678", "e": "fed9876"})
+    assert text == "commit abc1234 (and c, d on commit def5678; e on commit fed9876)"

@@ -130,10 +130,8 @@ def commits_text(commits):
     if len(groups) == 1:
         return f"commit {next(iter(groups))}"
     ordered = sorted(groups.items(), key=lambda item: -len(item[1]))
-    text = f"commit {ordered[0][0]}"
-    for commit, names in ordered[1:]:
-        text += f" (and {', '.join(names)} on commit {commit})"
-    return text
+    reruns = [f"{', '.join(names)} on commit {commit}" for commit, names in ordered[1:]]
+    return f"commit {ordered[0][0]} (and {'; '.join(reruns)})"
 
 
 def missed(kind, limit, value):

@@ -112,3 +112,23 @@ def test_table_lists_failed_runs(tmp_path):
                                     ["ss_1v62_m40c", "failed", "failed", "failed"],
                                     ["ff_1v98_85c", "not run", "not run", "not run"],
                                     ["mismatch", "not run", "not run", "not run"]]
+
+
+def test_table_names_the_commit_of_each_run(tmp_path):
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("supply_table", os.path.join(ROOT, "tools", "supply_table.py"))
+    table = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(table)
+    for group, run in (("tt_1v80_27c", "tt_1v80_27c"), ("ff_1v98_85c", "ff_1v98_85c"),
+                       ("mismatch", "tt_1v80_27c_sample_1"), ("mismatch", "tt_1v80_27c_sample_2")):
+        (tmp_path / group / "spec" / "supply" / run).mkdir(parents=True)
+    (tmp_path / "commit.txt").write_text("abc1234\n")
+    (tmp_path / "ff_1v98_85c" / "commit.txt").write_text("def5678\n")
+    (tmp_path / "mismatch" / "spec" / "supply" / "tt_1v80_27c_sample_1" / "commit.txt").write_text("def5678\n")
+    assert table.commits(tmp_path) == {"tt_1v80_27c": "abc1234", "ff_1v98_85c": "def5678",
+                                       "mismatch tt_1v80_27c_sample_1": "def5678",
+                                       "mismatch tt_1v80_27c_sample_2": "abc1234"}
+    assert table.commit_text(tmp_path) == ("commit abc1234 (and ff_1v98_85c, mismatch tt_1v80_27c_sample_1 "
+                                           "on commit def5678)")
+    (tmp_path / "commit.txt").unlink()
+    assert table.commits(tmp_path)["tt_1v80_27c"] == "unknown"

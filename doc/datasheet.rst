@@ -689,7 +689,7 @@ slow and typical silicon at 1.98 V and 85 C and takes the span to 158.9 MHz
 at ss_1v98_85c. Cold, the floor vanishes and the slow ring falls to 32.2 MHz
 at ff_1v80_m40c and to 33 to 37 MHz at every cold point with low resistors.
 The aperture offset reaches +0.76 LSB at sf_1v62_m40c and -0.56 LSB at
-fs_1v62_m40c. Four ways of three kinds were screened on the composition and
+fs_1v62_m40c. Six ways of four kinds were composed at every grid point and
 none met the grid (design notes), so each miss stands in the pending list
 with its worst point.
 

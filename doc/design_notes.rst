@@ -1578,7 +1578,7 @@ hold at every point.
 Transconductor ways across the operating range
 ----------------------------------------------
 
-Two ways of making the differential tuning straight over the operating range were tried on the
+Three ways of making the differential tuning straight over the operating range were tried on the
 transconductor alone, with the drawn ring unchanged. Each was judged on the composition: the
 extracted ring's own curve, measured once at each grid point by the curve bench of the ring's
 configuration, against the transconductor's currents at the nine knots from gm_dc at the same
@@ -1590,17 +1590,20 @@ The screen follows the order of the plan's Tuning linearity section. The ss span
 200 MHz, the lowest frequency at least 60 MHz, the ff top at most 453 MHz, and then the third
 harmonic at -6 dBFS at most -52 dBc. Every screen is applied at every point.
 
+
 Coverage
 ~~~~~~~~
 
-The ring curve costs about 5 minutes of CPU a point, and curves were measured at 20 of the 45
-points (listed below), so every figure in this record covers those points only. The
-transconductor runs (gm_dc and .noise) of the baseline and of both ways were made at all 45 points,
-and the figures can be completed by composing again once the remaining curves exist::
+Every figure below covers all 45 points of the grid. The drawn ring's curve was measured once at
+each point, and the transconductor runs (gm_dc and .noise) of every way at each point, so a way
+is composed again from its saved runs without simulating::
 
     python3 tools/compose_grid.py --gm NETLIST --saved --noise --curves CURVES --out OUT
 
-Points with a curve: ss_1v62_m40c, ss_1v62_27c, ss_1v62_85c, ss_1v80_m40c, ss_1v80_85c, ss_1v98_m40c, ss_1v98_27c, ss_1v98_85c, tt_1v62_85c, tt_1v80_m40c, tt_1v80_27c, tt_1v80_85c, tt_1v98_m40c, tt_1v98_85c, ff_1v62_m40c, ff_1v62_85c, ff_1v80_85c, ff_1v98_m40c, ff_1v98_27c, ff_1v98_85c, ss_1v62_m40c_low_rc, ss_1v98_m40c_low_rc, tt_1v62_m40c_low_rc, tt_1v80_m40c_low_rc, tt_1v98_m40c_low_rc, tt_1v98_85c_high_rc, ff_1v62_85c_high_rc, ff_1v98_85c_high_rc, sf_1v98_85c, fs_1v98_85c.
+A point whose currents leave the range of its curve is not composed and is listed with its reason.
+The composition is not the model bench. Where the model bench's third harmonic in the baseline
+grid above is above -60 dBc, the composed one lies within 3.1 dB of it (-55.8 against -52.7 dBc
+at sf_1v80_27c, -42.0 against -42.3 dBc at tt_1v98_27c).
 
 Baseline
 ~~~~~~~~
@@ -1608,18 +1611,64 @@ Baseline
 The committed transconductor (floor branch across the supply, key from the floor copy less
 5.8 uA of IREF, gain return pair) gave:
 
-::
+.. list-table:: Baseline, worst of 45 points
+   :header-rows: 1
 
-    worst hd3          -42.2 dBc  at ss_1v98_27c
-    worst hd5          -59.1 dBc  at ff_1v98_m40c
-    worst span         158.9 MHz  at ss_1v98_85c
-    worst lowest        33.0 MHz  at ss_1v62_m40c_low_rc
-    worst highest      443.3 MHz  at ff_1v98_85c
-    worst least          7.5 uA   at ss_1v62_m40c_low_rc
-    worst centre       108.8 uA   at ff_1v98_85c
-    worst supply       347.1 uA   at ff_1v98_85c
-    worst noise        356.4 uV   at ff_1v98_85c_high_rc
-    30 of 45 points composed
+   * - figure
+     - worst
+     - point
+   * - third harmonic
+     - -42.0 dBc
+     - tt_1v98_27c
+   * - fifth harmonic
+     - -59.1 dBc
+     - ff_1v98_m40c
+   * - span
+     - 158.9 MHz
+     - ss_1v98_85c
+   * - lowest frequency
+     - 31.9 MHz
+     - ff_1v80_m40c
+   * - highest frequency
+     - 443.3 MHz
+     - ff_1v98_85c
+   * - least ring current
+     - 7.5 uA
+     - ss_1v62_m40c_low_rc
+   * - centre current
+     - 108.8 uA
+     - ff_1v98_85c
+   * - supply current
+     - 347.1 uA
+     - ff_1v98_85c
+   * - input-referred noise
+     - 356.4 uV rms
+     - ff_1v98_85c_high_rc
+
+.. list-table:: Baseline, points that miss each screen
+   :header-rows: 1
+
+   * - screen
+     - points missed
+     - worst
+   * - span at least 200 MHz
+     - 7
+     - 158.9 MHz at ss_1v98_85c
+   * - lowest frequency at least 60 MHz
+     - 16
+     - 31.9 MHz at ff_1v80_m40c
+   * - highest frequency at most 453 MHz
+     - 0
+     - none
+   * - third harmonic at most -52 dBc
+     - 19
+     - -42.0 dBc at tt_1v98_27c
+
+Its input-referred noise and supply current are 180 uV rms and 229 uA at tt_1v80_27c,
+194 uV rms and 211 uA at ss_1v62_m40c, and 299 uV rms and 347 uA at ff_1v98_85c. 11 of the
+45 points pass every screen. The lowest frequency misses at 16 points, every cold point with low
+resistors among them (33.0 to 37.3 MHz), and the third harmonic at 19, the hot points and the
+typical and fast points at 1.98 V and 27 C among them.
 
 
 Way A: a linearised V-to-I
@@ -1695,21 +1744,65 @@ at the shunt gates (inductor and capacitor of 1 G each) in an .ac run at zero in
 
 Without the capacitors the phase margin was 37 to 44 degrees differential and 27 to 30 degrees in common mode.
 
-Composed over the same 20 points:
 
-::
+Composed over the grid:
 
-    worst hd3          -44.1 dBc  at ff_1v98_85c
-    worst hd5          -62.1 dBc  at ff_1v62_85c
-    worst span         172.9 MHz  at ss_1v62_85c
-    worst lowest        42.7 MHz  at ss_1v62_m40c_low_rc
-    worst highest      469.9 MHz  at ff_1v98_m40c
-    worst least          9.9 uA   at ss_1v62_m40c_low_rc
-    worst centre        83.0 uA   at fs_1v98_85c
-    worst supply       296.5 uA   at fs_1v98_85c
-    worst noise        413.8 uV   at ff_1v98_85c_high_rc
-    29 of 45 points composed
+.. list-table:: Way A, worst of the 44 composed points
+   :header-rows: 1
 
+   * - figure
+     - worst
+     - point
+   * - third harmonic
+     - -44.1 dBc
+     - ff_1v98_85c
+   * - fifth harmonic
+     - -62.1 dBc
+     - ff_1v62_85c
+   * - span
+     - 172.9 MHz
+     - ss_1v62_85c
+   * - lowest frequency
+     - 42.7 MHz
+     - ss_1v62_m40c_low_rc
+   * - highest frequency
+     - 469.9 MHz
+     - ff_1v98_m40c
+   * - least ring current
+     - 9.9 uA
+     - ss_1v62_m40c_low_rc
+   * - centre current
+     - 83.0 uA
+     - fs_1v98_85c
+   * - supply current
+     - 296.5 uA
+     - fs_1v98_85c
+   * - input-referred noise
+     - 413.8 uV rms
+     - ff_1v98_85c_high_rc
+
+.. list-table:: Way A, points that miss each screen
+   :header-rows: 1
+
+   * - screen
+     - points missed
+     - worst
+   * - span at least 200 MHz
+     - 2
+     - 172.9 MHz at ss_1v62_85c
+   * - lowest frequency at least 60 MHz
+     - 9
+     - 42.7 MHz at ss_1v62_m40c_low_rc
+   * - highest frequency at most 453 MHz
+     - 2
+     - 469.9 MHz at ff_1v98_m40c
+   * - third harmonic at most -52 dBc
+     - 33
+     - -44.1 dBc at ff_1v98_85c
+
+ss_1v98_m40c_low_rc is not composed, because way A takes the fast ring to 174.1 uA there and the
+curve was measured up to 170 uA. The input-referred noise is 345, 369 and 315 uV rms at tt, ss and
+ff against 180, 194 and 299 uV for the baseline, and the supply current 280, 258 and 296 uA.
 
 Way A fails, and no sizing of it can pass with the drawn ring. A linear transconductor leaves the
 ring's own curvature in the tuning: expansive at tt and ss, compressive at ff. An ideal linear
@@ -1719,7 +1812,9 @@ at tt, at ff 1.07 and 1.06 times), searched over centre 40 to 130 uA and slope 6
 -44.3 dBc at ff_1v98_85c (centre 50 uA, 110 uA/V). At ss_1v62_85c no linear centre and slope
 reaches -52 dBc with a span of 200 MHz. The ring has no stretch straight enough to hold the ss
 span, because its slope peaks near 21 uA at tt and falls by half from 40 to 100 uA. The noise also
-rises: the follower bias sources and the 1:4 output mirrors enter the ring current directly.
+rises: the follower bias sources and the 1:4 output mirrors enter the ring current directly. Over the grid the third harmonic misses at 33 of the 44
+composed points, the ss span at 2 and the ff top at 2 (469.9 MHz at ff_1v98_m40c).
+
 
 Way B: a key that follows the resistor, and a fixed floor
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1781,21 +1876,64 @@ return tails copy it 35 times each.
 
 The input pair, loads, output mirrors, key diode and gain return pair are unchanged.
 
-Composed over the same 20 points:
 
-::
+Composed over the grid:
 
-    worst hd3          -40.0 dBc  at ff_1v98_m40c
-    worst hd5          -57.3 dBc  at ff_1v98_27c
-    worst span         192.7 MHz  at ff_1v62_85c
-    worst lowest        35.2 MHz  at ff_1v98_m40c
-    worst highest      436.3 MHz  at ff_1v80_85c
-    worst least         11.3 uA   at ss_1v62_m40c_low_rc
-    worst centre       103.5 uA   at ff_1v98_85c
-    worst supply       329.4 uA   at ff_1v98_85c
-    worst noise        286.6 uV   at ff_1v98_85c
-    30 of 45 points composed
+.. list-table:: Way B, worst of 45 points
+   :header-rows: 1
 
+   * - figure
+     - worst
+     - point
+   * - third harmonic
+     - -40.0 dBc
+     - ff_1v98_m40c
+   * - fifth harmonic
+     - -57.3 dBc
+     - ff_1v98_27c
+   * - span
+     - 192.7 MHz
+     - ff_1v62_85c
+   * - lowest frequency
+     - 35.2 MHz
+     - ff_1v98_m40c
+   * - highest frequency
+     - 436.3 MHz
+     - ff_1v80_85c
+   * - least ring current
+     - 11.3 uA
+     - ss_1v62_m40c_low_rc
+   * - centre current
+     - 103.5 uA
+     - ff_1v98_85c
+   * - supply current
+     - 329.4 uA
+     - ff_1v98_85c
+   * - input-referred noise
+     - 286.6 uV rms
+     - ff_1v98_85c
+
+.. list-table:: Way B, points that miss each screen
+   :header-rows: 1
+
+   * - screen
+     - points missed
+     - worst
+   * - span at least 200 MHz
+     - 2
+     - 192.7 MHz at ff_1v62_85c
+   * - lowest frequency at least 60 MHz
+     - 13
+     - 35.2 MHz at ff_1v98_m40c
+   * - highest frequency at most 453 MHz
+     - 0
+     - none
+   * - third harmonic at most -52 dBc
+     - 14
+     - -40.0 dBc at ff_1v98_m40c
+
+The input-referred noise is 166, 180 and 287 uV rms at tt, ss and ff, and the supply current 237,
+226 and 329 uA.
 
 Way B fails, but it shows where the key's cause lies. The fixed floor repairs the points that the
 former floor broke when hot: tt_1v80_85c goes from -43.0 to -83.2 dBc. Keyed by the resistor, the
@@ -1818,10 +1956,242 @@ a fixed copy of IREF nor the former floor gives. The slow points at 85 C and low
 (ss_1v62_85c, tt_1v62_85c) stay 3 to 4 dB short of -52 dBc, as in the baseline, because the hot
 slow ring expands more than the pair compresses there.
 
-The first sizing of this way (tails 64.5 um, floor 6.8 uA, degeneration 18 um) gave the same pattern: -41.2 dBc at
-ff_1v62_85c, 192.5 MHz at ss_1v62_85c and 49.1 MHz at the ss low-resistor crossing.
 
-Neither way meets the grid, so the committed transconductor is unchanged.
+The points added to the grid since this way was first composed show the same two causes. The fixed
+floor leaves the fast ring low at 27 C and cold (42.0 MHz at ff_1v80_m40c, 55.1 MHz at
+ff_1v80_27c, 56.4 MHz at tt_1v98_27c), and the resistor key misses ff_1v80_85c with high resistors
+(-44.8 dBc), where the baseline's key also missed (-46.5 dBc). It lifts tt_1v80_85c with high
+resistors from -44.3 to -77.2 dBc. Way B passes every screen at 21 of the 45 points, the baseline
+at 11.
+
+The first sizing of this way (tails 64.5 um, floor 6.8 uA, degeneration 18 um) gave the same
+pattern on the 30 points that had a curve at the time: -41.2 dBc at ff_1v62_85c, 192.5 MHz at
+ss_1v62_85c and 49.1 MHz at the ss low-resistor crossing.
+
+
+Way C: a floor referenced to the degeneration resistor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every way above misses the lowest frequency at the cold points with low resistors, where the
+pair's swing per volt is largest and the least ring current smallest. In this way the floor into
+each ring follows the same resistor as the swing. The IREF diode's voltage is held across a
+res_high_po of the degeneration's type and width, and its current is copied into both rings, so
+the floor rises with low resistance and falls with heat, where the former floor rose.
+
+XNVR carries 5 uA from IREF at the IREF diode's current density, so its gate-source voltage is
+the IREF diode's. XNVF closes a loop that holds XNVR's gate, the top of XRV, at that voltage, and
+carries XRV's current into the diode XPVD, which XPFP and XPFN copy into the rings. With no current in
+the loop XNVR is off, so its drain rises and turns XNVF on, which should leave no state without
+current. The committed floor branch across the supply stays for the key only, so the key,
+its offset and the gain return pair are unchanged, as are the tails, the pair and the degeneration.
+
+.. list-table:: Way C, changes from the committed transconductor
+   :header-rows: 1
+
+   * - device
+     - type
+     - W / L (um)
+     - change and reason
+   * - XPFP, XPFN
+     - pfet_01v8
+     - 3 / 1
+     - removed from the floor diode, which now feeds the key alone
+   * - XNFB, XPFB
+     - nfet_01v8, pfet_01v8
+     - 18.2 / 1, 4 / 1
+     - 10 uA copy of IREF into a pmos diode
+   * - XPVB
+     - pfet_01v8
+     - 2 / 1
+     - 5 uA into XNVR
+   * - XNVR
+     - nfet_01v8
+     - 9.1 / 1
+     - half the IREF diode at half its current, so it copies the IREF diode's voltage onto XRV
+   * - XNVF
+     - nfet_01v8_lvt
+     - 10 / 1
+     - closes the loop and carries the resistor current, lvt so that XNVR's drain (XRV's voltage
+       plus XNVF's gate-source voltage) leaves XPVB its headroom at 1.62 V and -40 C
+   * - XRV
+     - res_high_po
+     - 0.69 / 238
+     - the degeneration's type and width, about 5.8 uA at tt_1v80_27c (the floor over the copy ratio)
+   * - XPVD
+     - pfet_01v8_lvt
+     - 5 / 1
+     - diode of the resistor current, lvt so that XNVF keeps its drain-source voltage at 1.62 V
+   * - XPFP, XPFN
+     - pfet_01v8_lvt
+     - 3.8 / 1
+     - 0.76 copies into each ring, the largest floor with which ss_1v62_m40c keeps 200 MHz of span
+
+Composed over the grid:
+
+.. list-table:: Way C, worst of 45 points
+   :header-rows: 1
+
+   * - figure
+     - worst
+     - point
+   * - third harmonic
+     - -42.1 dBc
+     - tt_1v98_27c
+   * - fifth harmonic
+     - -59.1 dBc
+     - ff_1v98_m40c
+   * - span
+     - 162.8 MHz
+     - ss_1v98_85c
+   * - lowest frequency
+     - 46.0 MHz
+     - tt_1v98_m40c_low_rc
+   * - highest frequency
+     - 438.7 MHz
+     - ff_1v98_m40c
+   * - least ring current
+     - 13.1 uA
+     - ss_1v62_m40c_low_rc
+   * - centre current
+     - 105.4 uA
+     - ff_1v98_85c
+   * - supply current
+     - 362.0 uA
+     - ff_1v98_85c
+   * - input-referred noise
+     - 352.2 uV rms
+     - ff_1v98_85c_high_rc
+
+.. list-table:: Way C, points that miss each screen
+   :header-rows: 1
+
+   * - screen
+     - points missed
+     - worst
+   * - span at least 200 MHz
+     - 8
+     - 162.8 MHz at ss_1v98_85c
+   * - lowest frequency at least 60 MHz
+     - 8
+     - 46.0 MHz at tt_1v98_m40c_low_rc
+   * - highest frequency at most 453 MHz
+     - 0
+     - none
+   * - third harmonic at most -52 dBc
+     - 18
+     - -42.1 dBc at tt_1v98_27c
+
+Its input-referred noise is 182, 197 and 296 uV rms at tt, ss and ff (baseline 180, 194 and
+299 uV), and its supply current 255, 239 and 362 uA, 26, 28 and 15 uA above the baseline. The
+added current at tt lies within the 0.22 mA left under the limit.
+
+The floor of each ring was measured as the change of the centre current against the same netlist
+with the floor copies cut to 0.42 um (gm_dc at the nine points below), scaled to the full copies:
+
+.. list-table:: Way C, floor against swing (currents in uA, frequencies in MHz)
+   :header-rows: 1
+
+   * - point
+     - floor
+     - swing
+     - least, baseline
+     - least, way C
+     - lowest, baseline
+     - lowest, way C
+   * - ss_1v62_m40c
+     - 4.2
+     - 50.7
+     - 16.0
+     - 20.2
+     - 65.3
+     - 79.7
+   * - ss_1v62_m40c_low_rc
+     - 5.6
+     - 59.2
+     - 7.5
+     - 13.1
+     - 33.0
+     - 54.7
+   * - tt_1v80_27c
+     - 4.4
+     - 53.5
+     - 19.0
+     - 21.7
+     - 70.5
+     - 82.5
+   * - tt_1v80_m40c_low_rc
+     - 5.5
+     - 60.5
+     - 8.9
+     - 14.1
+     - 33.3
+     - 56.0
+   * - tt_1v80_85c
+     - 4.0
+     - 46.8
+     - 32.6
+     - 33.4
+     - 120.9
+     - 124.1
+   * - ss_1v62_85c
+     - 3.7
+     - 46.8
+     - 24.2
+     - 26.9
+     - 110.0
+     - 121.0
+   * - ff_1v62_m40c
+     - 5.1
+     - 59.3
+     - 8.7
+     - 14.2
+     - 36.6
+     - 63.0
+   * - ff_1v98_m40c
+     - 5.3
+     - 59.4
+     - 16.4
+     - 19.0
+     - 46.4
+     - 54.6
+   * - ff_1v98_85c
+     - 4.6
+     - 34.2
+     - 74.6
+     - 71.2
+     - 226.3
+     - 213.8
+
+(The swing is way C's centre current less its least current.)
+
+Way C fails. The floor keeps its ratio to the swing over the resistor corner (8.3% at
+ss_1v62_m40c, 9.5% there with low resistors), but the least current is the centre plus the floor
+less the swing, and the centre, set by IREF through the tails, does not follow the resistor. From
+high to low resistors at ss_1v62_m40c the swing grows by 8.5 uA and the floor by 1.4 uA, so the
+least current still falls from 20.2 to 13.1 uA, and the cold points with low resistors reach 46.0
+to 61.3 MHz against 33.0 to 37.3 MHz in the baseline. Only tt_1v62_m40c_low_rc passes 60 MHz.
+
+No sizing of this way meets both ends. A constant added to the baseline's currents at
+ss_1v62_m40c_low_rc gives 53 MHz for 5 uA and 70 MHz for 10 uA, so about 8 uA more is needed
+there, while ss_1v62_m40c keeps 200 MHz of span only up to about 4.5 uA (199 MHz for 5 uA), and
+ss_1v62_27c already falls from 204.2 to 194.1 MHz with this floor. A floor proportional to the
+resistor's conductance changes by only its corner ratio (about 1.3 here) between those points,
+so 8 uA more at the low corner needs about 27 uA at the high one. A floor that followed the
+resistor more steeply, such as the excess of the resistor current over a fixed share of IREF,
+would bring Vgs and resistor spread into the lowest frequency of typical and fast silicon, and
+was not tried.
+
+The other misses are the baseline's. The key, which still follows the supply less both
+thresholds, leaves the third harmonic at -42.1 dBc at tt_1v98_27c and -43.0 dBc at tt_1v80_85c, and
+18 points miss -52 dBc. The fast ring at 1.80 V stays low cold and at 27 C (51.0 MHz at
+ff_1v80_m40c, 56.5 MHz at ff_1v80_27c), and the span misses at 8 points, ss_1v62_27c and
+ss_1v62_85c among them. Way C passes every screen at 18 of the 45 points.
+
+One sizing was composed (floor copies 3.8 um). Neither the loop's stability nor its start from a
+supply ramp was simulated.
+
+
+None of the three ways meets the grid, so the committed transconductor is unchanged.
 
 Ring-side ways to a straight tuning
 -----------------------------------
@@ -2086,250 +2456,304 @@ drawn ring, 11 uA more for each ring.
 C1G over the grid
 ~~~~~~~~~~~~~~~~~
 
-C1G, the best ring without a key on the subset, was composed at 44 of the 45
-grid points, as C1's curves with the currents scaled by 1.05. fs_1v98_85c was
-not run.
+C1G, the best ring without a key on the subset, was composed at all 45 grid
+points, as C1's curves with the currents scaled by 1.05.
 
 .. list-table:: C1G over the grid, no key
    :header-rows: 1
 
    * - Point
      - hd3 (dBc)
+     - hd5 (dBc)
      - Span (MHz)
      - Lowest (MHz)
      - Highest (MHz)
    * - ss_1v62_m40c
      - -60.6
+     - -90.6
      - 207
      - 67
      - 274
    * - ss_1v62_27c
      - -56.3
+     - -116.9
      - 203
      - 97
      - 299
    * - ss_1v62_85c
      - -51.4
+     - -97.7
      - 194
      - 123
      - 317
    * - ss_1v80_m40c
      - -56.1
+     - -100.4
      - 239
      - 75
      - 314
    * - ss_1v80_27c
      - -52.6
+     - -106.6
      - 236
      - 103
      - 339
    * - ss_1v80_85c
      - -50.2
+     - -88.8
      - 230
      - 127
      - 357
    * - ss_1v98_m40c
      - -52.7
+     - -113.7
      - 267
      - 79
      - 346
    * - ss_1v98_27c
      - -52.8
+     - -105.5
      - 263
      - 105
      - 368
    * - ss_1v98_85c
      - -52.6
+     - -81.5
      - 256
      - 128
      - 384
    * - tt_1v62_m40c
      - -59.3
+     - -81.7
      - 259
      - 62
      - 320
    * - tt_1v62_27c
      - -53.9
+     - -89.2
      - 260
      - 88
      - 349
    * - tt_1v62_85c
      - -49.5
+     - -106.5
      - 256
      - 112
      - 368
    * - tt_1v80_m40c
      - -54.3
+     - -90.5
      - 298
      - 62
      - 360
    * - tt_1v80_27c
      - -52.0
+     - -86.7
      - 300
      - 85
      - 386
    * - tt_1v80_85c
      - -52.5
+     - -87.0
      - 295
      - 107
      - 403
    * - tt_1v98_m40c
      - -55.6
+     - -82.6
      - 327
      - 61
      - 388
    * - tt_1v98_27c
      - -58.3
+     - -79.5
      - 323
      - 85
      - 409
    * - tt_1v98_85c
      - -62.0
+     - -82.1
      - 314
      - 107
      - 421
    * - ff_1v62_m40c
      - -54.3
+     - -84.1
      - 334
      - 42
      - 376
    * - ff_1v62_27c
      - -50.5
+     - -79.7
      - 343
      - 62
      - 405
    * - ff_1v62_85c
      - -51.1
+     - -78.9
      - 342
      - 81
      - 423
    * - ff_1v80_m40c
      - -54.3
+     - -74.0
      - 374
      - 37
      - 411
    * - ff_1v80_27c
      - -60.6
+     - -73.6
      - 374
      - 59
      - 433
    * - ff_1v80_85c
      - -66.8
+     - -72.3
      - 366
      - 79
      - 445
    * - ff_1v98_m40c
      - -66.5
+     - -66.9
      - 387
      - 41
      - 429
    * - ff_1v98_27c
      - -57.0
+     - -67.2
      - 377
      - 64
      - 442
    * - ff_1v98_85c
      - -53.8
+     - -68.6
      - 364
      - 85
      - 449
    * - ss_1v62_m40c_low_rc
      - -93.7
+     - -75.8
      - 249
      - 35
      - 284
    * - ss_1v80_m40c_low_rc
      - -58.6
+     - -77.3
      - 290
      - 37
      - 328
    * - ss_1v98_m40c_low_rc
      - -52.4
+     - -74.3
      - 322
      - 40
      - 361
    * - tt_1v62_m40c_low_rc
      - -63.9
+     - -77.1
      - 286
      - 40
      - 327
    * - tt_1v80_m40c_low_rc
      - -54.3
+     - -82.4
      - 330
      - 38
      - 368
    * - tt_1v98_m40c_low_rc
      - -56.9
+     - -72.8
      - 358
      - 40
      - 398
    * - tt_1v62_85c_high_rc
      - -50.2
+     - -99.2
      - 232
      - 131
      - 363
    * - tt_1v80_85c_high_rc
      - -52.9
+     - -88.9
      - 269
      - 127
      - 396
    * - tt_1v98_85c_high_rc
      - -60.4
+     - -89.5
      - 289
      - 124
      - 413
    * - ff_1v62_85c_high_rc
      - -52.0
+     - -88.2
      - 280
      - 130
      - 409
    * - ff_1v80_85c_high_rc
      - -60.9
+     - -84.4
      - 306
      - 120
      - 426
    * - ff_1v98_85c_high_rc
      - -68.7
+     - -74.0
      - 308
      - 118
      - 426
    * - sf_1v80_27c
      - -60.6
+     - -81.6
      - 285
      - 78
      - 363
    * - sf_1v62_m40c
      - -77.4
+     - -85.3
      - 242
      - 55
      - 297
    * - sf_1v98_85c
      - -68.3
+     - -80.7
      - 297
      - 100
      - 397
    * - fs_1v80_27c
      - -46.9
+     - -102.0
      - 312
      - 92
      - 404
    * - fs_1v62_m40c
      - -53.9
+     - -93.5
      - 272
      - 67
      - 339
+   * - fs_1v98_85c
+     - -51.0
+     - -80.4
+     - 328
+     - 113
+     - 442
 
-C1G meets the ss span and the ff top everywhere except ss_1v62_85c (194 MHz),
-and fails 19 points. The third harmonic misses at eight of them, worst
--46.9 dBc at fs_1v80_27c, then -49.5 dBc at tt_1v62_85c, -50.2 dBc at
-ss_1v80_85c and tt_1v62_85c_high_rc, -50.5 and -51.1 dBc at ff_1v62_27c and
-ff_1v62_85c, and -51.97 dBc at tt_1v80_27c. The hot
-points at 1.62 V are better than the drawn ring without the key (-47.7 dBc at
-ss_1v62_85c) but still outside. The lowest frequency misses at 11 points: the
-six cold points with low resistors (35 to 40 MHz), fast silicon at -40 C (37 to
-42 MHz), sf_1v62_m40c (55 MHz) and ff_1v80_27c (59 MHz). fs_1v80_27c, where the
-weak pfet switch meets pfets starved at 2.6 times ICTL, was not seen in the
-subset. C1G therefore does not meet the grid and is not a candidate by itself.
+C1G meets the ff top at every point (448.7 MHz at ff_1v98_85c against 453 MHz)
+and the ss span everywhere except ss_1v62_85c (194 MHz), and fails 20 of the 45
+points. The third harmonic misses at nine of them, worst -46.9 dBc at
+fs_1v80_27c, then -49.5 dBc at tt_1v62_85c, -50.2 dBc at ss_1v80_85c and
+tt_1v62_85c_high_rc, -50.5 dBc at ff_1v62_27c, -51.0 dBc at fs_1v98_85c,
+-51.1 dBc at ff_1v62_85c, -51.4 dBc at ss_1v62_85c and -51.97 dBc at
+tt_1v80_27c. The hot points at 1.62 V are better than the drawn ring without
+the key (-47.7 dBc at ss_1v62_85c) but still outside. The fifth harmonic is at
+most -66.9 dBc (ff_1v98_m40c), far below the third. The lowest frequency misses
+at 11 points: the six cold points with low resistors (35 to 40 MHz), fast
+silicon at -40 C (37 to 42 MHz), sf_1v62_m40c (55 MHz) and ff_1v80_27c
+(59 MHz). fs silicon misses the third harmonic at 27 C and 85 C (fs_1v80_27c
+and fs_1v98_85c), where the weak pfet switch meets pfets starved at 2.6 times
+ICTL, and neither point was in the subset. C1G therefore does not meet the grid and
+is not a candidate by itself.
 
 Ring-referenced bias
 ~~~~~~~~~~~~~~~~~~~~
@@ -2344,55 +2768,165 @@ gain (a floor from IREF). The replica's mismatch to the rings, the wire loads
 that do not scale with a replica's widths, and the loop's own error are not in
 these figures.
 
-.. list-table:: Loop closed over the subset (worst figures, with their points)
+.. list-table:: Loop closed over the grid (worst figures, with their points)
    :header-rows: 1
 
    * - Ring, target, floor
      - hd3 (dBc)
-     - ss span (MHz)
+     - hd5 (dBc)
+     - Span (MHz)
      - Lowest (MHz)
      - Highest (MHz)
    * - drawn, 220 MHz, none
-     - -40.4, ff_1v98_85c
-     - 220, ss_1v62_m40c
-     - 38, ss_1v62_m40c_low_rc (53 at tt_1v80_27c)
-     - 387, ff_1v98_85c
+     - -40.3, ff_1v98_27c
+     - -65.0, ff_1v80_m40c
+     - 192.5, ss_1v62_85c
+     - 24.7, ff_1v80_m40c
+     - 387.0, ff_1v98_85c
+   * - drawn, 240 MHz, 6 uA
+     - -41.1, ff_1v98_85c
+     - -66.2, ff_1v80_m40c
+     - 178.2, ss_1v62_85c
+     - 43.3, ff_1v80_m40c
+     - 402.7, ff_1v98_85c
+   * - drawn, 242 MHz, 6 uA
+     - -41.1, ff_1v98_85c
+     - -66.1, ff_1v80_m40c
+     - 178.4, ss_1v62_85c
+     - 43.8, ff_1v80_m40c
+     - 405.2, ff_1v98_85c
    * - C1, 220 MHz, none
      - -44.4, ff_1v98_85c
-     - 222, ss_1v62_m40c
-     - 32, tt_1v98_m40c_low_rc
-     - 354, ff_1v98_85c
+     - -63.5, ff_1v98_m40c
+     - 185.1, ss_1v62_85c
+     - 27.8, ff_1v80_m40c
+     - 361.5, ff_1v98_m40c
    * - C1SW, 220 MHz, none
-     - -52.8, ss_1v62_m40c
-     - 211, ss_1v98_85c
-     - 36, tt_1v98_m40c_low_rc (69 at tt_1v80_27c)
-     - 338, ff_1v98_85c
+     - -48.9, fs_1v80_27c
+     - -64.9, ff_1v98_27c
+     - 177.3, ss_1v62_85c
+     - 33.6, ff_1v80_m40c
+     - 344.9, ff_1v98_m40c
    * - C1SW, 230 MHz, 8 uA
-     - -55.3, ss_1v62_m40c
-     - 191, ss_1v62_m40c
-     - 62, tt_1v98_m40c_low_rc
-     - 341, ff_1v98_85c
+     - -52.3, fs_1v80_27c
+     - -68.3, ff_1v98_27c
+     - 159.5, ss_1v62_85c
+     - 57.2, ff_1v98_m40c
+     - 347.2, ff_1v98_m40c
    * - C1SW, 240 MHz, 6 uA
-     - -52.4, ss_1v62_m40c
-     - 199.5, ss_1v62_m40c
-     - 60.2, tt_1v98_m40c_low_rc
-     - 355, ff_1v98_85c
+     - -51.6, fs_1v80_27c
+     - -69.2, ff_1v98_85c
+     - 166.0, ss_1v62_85c
+     - 55.6, ff_1v98_m40c
+     - 362.8, ff_1v98_m40c
+   * - C1SW, 242 MHz, 6 uA
+     - -51.7, fs_1v80_27c
+     - -69.3, ff_1v98_85c
+     - 166.2, ss_1v62_85c
+     - 56.2, ff_1v98_m40c
+     - 365.3, ff_1v98_m40c
 
-The drawn ring and C1 were screened on the six points with baseline curves
-(drawn) or on the whole subset (C1). The loop gives fast silicon less current,
-which moves ff down into the convex low end of any ring with lvt nfet
-switches, so the drawn ring and C1 lose ff (-40.4 and -44.4 dBc), and the
-drawn ring's slow ring at tt_1v80_27c falls to 53 MHz. C1SW keeps ff straight
-at low current. The loop gives slow silicon more current (a gain of 1.5 to
-1.6 at ss_1v62_m40c), where the ss ring compresses, so the ss span grows
-little and the ss third harmonic falls as the target rises (-57.1 dBc at
-200 MHz, -51.4 dBc at 230 MHz). Without a floor the cold points with low
-resistors stay at 36 to 42 MHz, as without the loop, and a floor large enough
-to lift them costs the ss span. No target and floor met all four screens on
-the subset. The nearest, 240 MHz with 6 uA, misses the ss span by 0.5 MHz
-with no margin on the other three, and 242 MHz with 6 uA gives -52.0 dBc,
-199.9 MHz, 61.0 MHz and 358 MHz. Removing the transconductor's floor branch as
-well made no setting better (52 MHz lowest at 240 MHz with 6 uA).
+.. list-table:: Loop closed over the grid (points failing each screen, loop gain)
+   :header-rows: 1
+
+   * - Ring, target, floor
+     - Points
+     - hd3
+     - Span
+     - Lowest
+     - Highest
+     - Any
+     - Gain at tt_1v80_27c
+     - Highest gain
+   * - drawn, 220 MHz, none
+     - 45
+     - 18
+     - 1
+     - 26
+     - 0
+     - 33
+     - 0.78
+     - 1.16, ss_1v62_m40c
+   * - drawn, 240 MHz, 6 uA
+     - 45
+     - 16
+     - 2
+     - 12
+     - 0
+     - 24
+     - 0.80
+     - 1.23, ss_1v62_m40c
+   * - drawn, 242 MHz, 6 uA
+     - 45
+     - 17
+     - 2
+     - 11
+     - 0
+     - 23
+     - 0.81
+     - 1.25, ss_1v62_m40c_low_rc
+   * - C1, 220 MHz, none
+     - 45
+     - 6
+     - 2
+     - 18
+     - 0
+     - 23
+     - 0.77
+     - 1.25, ss_1v62_m40c_low_rc
+   * - C1SW, 220 MHz, none
+     - 45
+     - 2
+     - 4
+     - 16
+     - 0
+     - 21
+     - 0.90
+     - 1.50, ss_1v62_m40c_low_rc
+   * - C1SW, 230 MHz, 8 uA
+     - 45
+     - 0
+     - 10
+     - 1
+     - 0
+     - 11
+     - 0.86
+     - 1.45, ss_1v62_m40c_low_rc
+   * - C1SW, 240 MHz, 6 uA
+     - 45
+     - 1
+     - 5
+     - 2
+     - 0
+     - 8
+     - 0.94
+     - 1.60, ss_1v62_m40c
+   * - C1SW, 242 MHz, 6 uA
+     - 45
+     - 2
+     - 5
+     - 1
+     - 0
+     - 7
+     - 0.95
+     - 1.62, ss_1v62_m40c
+
+
+Every figure above covers all 45 grid points. The loop fixes each ring's
+centre current at the target, so the span follows the transconductor's
+modulation depth, which falls with heat (0.75 at ss_1v62_m40c, 0.65 at
+ss_1v62_85c). The hot ss points therefore lose span under every setting
+(166 MHz at ss_1v62_85c for C1SW at 240 MHz with 6 uA), which the subset did
+not show. The loop gives fast silicon less current, which moves ff into the
+convex low end of any ring with lvt nfet switches, so the drawn ring and C1
+lose ff (-40.3 to -41.1 dBc and -44.4 dBc). C1SW keeps ff straight, and its worst third
+harmonic is at fs_1v80_27c (-51.6 dBc at 240 MHz with 6 uA). Without a floor
+the cold points with low resistors and fast silicon at -40 C stay at 34 to
+42 MHz. A floor lifts them but costs span. No ring, target and floor meets all
+four screens over the grid. The nearest, C1SW at 242 MHz with 6 uA, fails 7 of
+45 points, 5 of them on the span (ss_1v62_85c, ss_1v62_27c and ss_1v80_85c
+among them, and tt_1v62_85c with high resistors). The span is counted at every
+point here, where the subset counted it at the ss points only.
 
 The replica's current was not simulated. A full-size copy of the ring cell
 would add about 0.28 mA. A quarter-width replica run at a quarter of the
@@ -2431,36 +2965,93 @@ What was run
 ~~~~~~~~~~~~
 
 Ring curves (24 currents) of the drawn ring at ss_1v62_m40c and ff_1v98_85c,
-with the others taken from the baseline curves of the same ring (full sweep)
-at tt_1v80_27c, ss_1v98_85c, tt_1v80_85c and ss_1v62_m40c_low_rc. The committed
-schematic at ss_1v62_m40c and ff_1v98_85c. C1 at 44 grid points (all but
-fs_1v98_85c) and C1SW over the subset of 13 points. C1G, C1S, C1W, C1SW2 and
-B6 at ss_1v62_m40c and ff_1v98_85c only. gm_dc without the key at 45 points,
-and with the key and without the floor branch at the 13 points. The ring
-supply current at tt_1v80_27c for the drawn ring, C1G and C1SW. The 71 curve
-runs took 84 to 306 s of CPU each. No start-up, mode, aperture, noise, span,
-dc or model run was made on any variant, no variant was drawn, and the loop
-was composed only, never simulated.
+and the drawn ring's baseline curves (full sweep) at all 45 points. The
+committed schematic at ss_1v62_m40c and ff_1v98_85c. C1 and C1SW at all 45 grid
+points. C1G, C1S, C1W, C1SW2 and B6 at ss_1v62_m40c and ff_1v98_85c only.
+gm_dc without the key at 45 points, and with the key and without the floor
+branch at the 13 points of the subset. The ring supply current at tt_1v80_27c
+for the drawn ring, C1G and C1SW. The curve runs took 84 to 379 s each. No
+start-up, mode, aperture, noise, span, dc or model run was made on any
+variant, no variant was drawn, and the loop was composed only, never
+simulated. The subset's other targets (200 and 230 MHz without floor) and the
+transconductor without its floor branch were not composed over the grid.
 
 Outcome of the ways
 ~~~~~~~~~~~~~~~~~~~
 
-Four ways of three kinds were screened on the composition: a V-to-I
-linearised by local feedback (way A), a key and floor that follow another
-quantity (way B, the resistor and a fixed copy of IREF), a ring that needs no
-key (C1G and the switch variants) and a ring-referenced bias (a replica loop
-closed in the composition). None meets the grid. Way A leaves the ring's own
-curvature in the tuning (-44.1 dBc at ff_1v98_85c) and doubles the noise (up
+Six ways of four kinds were composed at all 45 grid points. None meets the
+grid, so the committed design is unchanged and its misses stand in the
+pending list with their worst points.
+
+.. list-table:: Every way over the grid, composed (worst figure and its point)
+   :header-rows: 1
+
+   * - Way
+     - Kind
+     - Points passing every screen
+     - hd3 (dBc)
+     - Span (MHz)
+     - Lowest (MHz)
+     - Highest (MHz)
+   * - committed design
+     - floor and key across the supply
+     - 11 of 45
+     - -42.0, tt_1v98_27c
+     - 158.9, ss_1v98_85c
+     - 31.9, ff_1v80_m40c
+     - 443.3, ff_1v98_85c
+   * - A, flipped followers
+     - V-to-I linearised by local feedback
+     - 10 of 44
+     - -44.1, ff_1v98_85c
+     - 172.9, ss_1v62_85c
+     - 42.7, ss_1v62_m40c_low_rc
+     - 469.9, ff_1v98_m40c
+   * - B, resistor key and fixed floor
+     - key and floor that follow another quantity
+     - 21 of 45
+     - -40.0, ff_1v98_m40c
+     - 192.7, ff_1v62_85c
+     - 35.2, ff_1v98_m40c
+     - 436.3, ff_1v80_85c
+   * - C, floor from the degeneration resistor
+     - key and floor that follow another quantity
+     - 18 of 45
+     - -42.1, tt_1v98_27c
+     - 162.8, ss_1v98_85c
+     - 46.0, tt_1v98_m40c_low_rc
+     - 438.7, ff_1v98_m40c
+   * - C1G without the key
+     - ring that needs no key
+     - 25 of 45
+     - -46.9, fs_1v80_27c
+     - 194, ss_1v62_85c
+     - 35, ss_1v62_m40c_low_rc
+     - 448.7, ff_1v98_85c
+   * - C1SW, loop at 242 MHz with 6 uA
+     - ring-referenced bias
+     - 38 of 45
+     - -51.7, fs_1v80_27c
+     - 166.2, ss_1v62_85c
+     - 56.2, ff_1v98_m40c
+     - 365.3, ff_1v98_m40c
+
+Way A leaves the ring's own curvature in the tuning and doubles the noise (up
 to 414 uV). Way B restores the hot typical points and the span where the key
 used to turn on, but fails where the need for the key does not follow the
-resistor (-40.0 dBc at ff_1v98_m40c). C1G fails 19 of 44 points (-46.9 dBc at
-fs_1v80_27c, 35 MHz at the cold low-resistor points), and the nearest replica
-loop misses the ss span by 0.5 MHz with no margin elsewhere. Every way misses
-the lowest frequency at the cold low-resistor points, which is set by the
-transconductor's modulation depth there and not by the ring. The committed
-design is therefore unchanged, its misses stand in the pending list with their
-worst points, and the composed figures above cover 20 points for ways A and B
-and the listed subset and 44 points for the ring ways, not the whole grid.
+resistor. Way C lifts the cold low-resistor points from 33 to 37 MHz to 46 to
+61 MHz, because its floor follows the swing, but the centre does not. C1G
+leaves the fs third harmonic and the cold lowest frequency outside. The replica
+loop comes nearest, and fails on the span at the hot and low-supply ss points,
+because it ties the span to the transconductor's modulation depth, which falls
+with heat. At the cold low-resistor points the lowest frequency is 33 to
+37 MHz in the committed design, 35 to 40 MHz with C1G, 38 to 56 MHz with ways
+A and B and 46 to 61 MHz with way C. It is set there by the transconductor's
+modulation depth, not by the ring, and only the loop with a floor lifts it
+above 60 MHz, at the cost of span. The loop was
+composed only, its replica, variable gain and detector were not designed, and
+its six points still missed would need both a larger span at hot slow silicon
+and a ring that stays straight at fs.
 
 Slow-end aperture window too short for cold rings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -558,10 +558,12 @@ The table below was run on commit 69de657 (corners) and 4c014f5 (mismatch
 samples at tt_1v80_27c), both with the present circuits. A second run on
 commit 6f41643, with each ring timed from all 30 tap crossings, agreed within
 0.003 LSB at tt and ss and on 7 samples (-0.389 to -0.362, -0.009 to +0.026 and
-+0.356 to +0.394 LSB), while its ff_1v98_85c run and sample 1 did not finish
-inside signoff's 40 minutes on a machine loaded by the range grid and are
-listed as failed in the generated page Supply sensitivity, so the ff figures
-below are from the first run only.
++0.356 to +0.394 LSB). Its ff_1v98_85c run and sample 1 did not finish
+inside signoff's 40 minutes on a machine loaded by the range grid, and were
+run again alone on commit 76594ee, with the same circuits: ff_1v98_85c gives
++0.890, -0.001 and -0.891 LSB and sample 1 -0.323, -0.006 and +0.314 LSB,
+within 0.002 LSB of the first run. The generated page Supply sensitivity
+holds the second run.
 
 .. list-table:: Output code shift per 10 mV of supply (LSB)
    :header-rows: 1

@@ -165,7 +165,7 @@ Performance
 -----------
 
 The table was written by tools/results.py from spec/values.csv of the CI run of
-commit 86002df (bash .ci/run in a clean clone with an empty HOME, 3830 s of
+commit 7ca7726 (bash .ci/run in a clean clone with an empty HOME, 5168 s of
 signoff wall time on 8 cores).
 
 Every row of the specification is listed at each corner with its worst
@@ -194,42 +194,42 @@ of 8 fixed-seed samples at tt_1v80_27c.
      - at least 200 MHz
      - extracted ring
      - 209.9
-     - 311.5
+     - 311.7
      - 215.3
      - 
    * - Ring N frequency span between full-scale inputs
      - at least 200 MHz
      - extracted ring
      - 209.9
-     - 311.5
+     - 311.7
      - 215.3
      - 
    * - Ring P lowest frequency over the full-scale range
      - at least 60 MHz
      - extracted ring
-     - 65.35
-     - 71.09
-     - 226.4
+     - 65.41
+     - 71.04
+     - 226.3
      - 
    * - Ring N lowest frequency over the full-scale range
      - at least 60 MHz
      - extracted ring
-     - 65.35
-     - 71.09
-     - 226.4
+     - 65.41
+     - 71.04
+     - 226.3
      - 
    * - Ring P span, stretch goal (stretch)
      - at least 280 MHz
      - extracted ring
      - 209.9
-     - 311.5
+     - 311.7
      - 215.3
      - 
    * - Ring N span, stretch goal (stretch)
      - at least 280 MHz
      - extracted ring
      - 209.9
-     - 311.5
+     - 311.7
      - 215.3
      - 
    * - Encoded phase against the ring's own tap crossings, every sample, mismatch run
@@ -242,15 +242,15 @@ of 8 fixed-seed samples at tt_1v80_27c.
    * - SNDR over 5 MHz, 1 MHz input at -6 dBFS (model)
      - at least 46 dB
      - model
-     - 53.77
-     - 52.1
-     - 50.1
+     - 55.07
+     - 52.07
+     - 50.26
      - 
    * - SNDR at typical, stretch goal (model) (stretch)
      - at least 54 dB
      - model
      - 
-     - 52.1
+     - 52.07
      - 
      - 
    * - Mean code over 32 samples, model against transistors, at each of five DC levels
@@ -375,16 +375,16 @@ of 8 fixed-seed samples at tt_1v80_27c.
    * - Third harmonic of the differential tuning at -6 dBFS, from the knots (transistors)
      - at most -52 dBc
      - extracted ring
-     - -57.76
-     - -53.67
-     - -54.21
+     - -59.82
+     - -53.76
+     - -53.92
      - 
    * - Fifth harmonic of the differential tuning at -6 dBFS, from the knots (transistors)
      - at most -52 dBc
      - extracted ring
-     - -86.3
-     - -71.58
-     - -74.86
+     - -96.35
+     - -70.91
+     - -74.08
      - 
    * - Slow ring at +0.4 V in every mismatch sample
      - at least 60 MHz
@@ -429,6 +429,7 @@ CLK and passes it through the logic's own encoder and phase join. Two noise
 sources are added. Both are estimates from .noise at one operating point,
 because ngspice has no periodic noise analysis, and the one-stage jitter
 estimate overstates the jitter of the running ring (see the design notes).
+The table holds the model bench's figures in the CI run of commit 7ca7726.
 
 .. list-table:: Model bench at each corner (noise figures are estimates)
    :header-rows: 1
@@ -454,24 +455,25 @@ estimate overstates the jitter of the running ring (see the design notes).
      - +0.05
      - +0.18
    * - Third harmonic of fP - fN from the knots (dBc)
-     - -57.8
-     - -53.7
-     - -54.2
+     - -59.8
+     - -53.8
+     - -53.9
    * - Second and third harmonic of DOUT (dBc)
-     - -76.1 / -57.4
+     - -71.6 / -59.4
+     - -67.3 / -53.8
      - -73.0 / -53.6
-     - -69.9 / -53.7
    * - SNDR over 5 MHz (dB)
-     - 53.77
-     - 52.10
-     - 50.10
+     - 55.07
+     - 52.07
+     - 50.26
 
 The transconductor noise is integrated over its .noise run with the 200 ohm
 sources, and the resistor's share is taken from its own noise sources in
 the same run. The ring jitter is taken from a .noise run of one stage at the
 mid-scale current. The aperture offset is measured on transistors at the
-fastest ring of the corner and the model samples its falling taps that much
-late. At ff_1v98_85c the gain return pair cuts the slope to 61% of what the
+fastest and at the slowest ring P of the corner (+0.4 V and -0.4 V), and the
+model samples each ring's falling taps late by the offset taken at that
+ring's frequency, linear between the two ends. The table gives the fast end. At ff_1v98_85c the gain return pair cuts the slope to 61% of what the
 pair alone gives, so every noise source after the load diodes is referred to
 the input through less gain and the input noise rises to 299 uV, which sets
 the SNDR there together with the third harmonic. The plot of SNDR against
@@ -669,10 +671,10 @@ rows, which gate nothing, are missed.
      - Figure
      - Cause
    * - SNDR at typical, stretch goal of 54 dB
-     - 52.10 dB
+     - 52.07 dB
      - transconductor noise and the third harmonic at tt
    * - Ring span, stretch goal of 280 MHz
-     - 209.9 MHz at ss_1v62_m40c (311.5 at tt, 215.3 at ff)
+     - 209.9 MHz at ss_1v62_m40c (311.7 at tt, 215.3 at ff)
      - the ring's gain is lowest at ss, and the gain return pair cuts the ff
        slope to hold the ff third harmonic
 

@@ -33,8 +33,8 @@ comes from the real-number model on the knots, noise estimates and aperture
 offsets that its bench measured on that netlist at each corner. Each row gives
 its worst figure over the corners, where it was found and its margin to the
 limit. The tables were written by tools/results.py from spec/table.md of the
-CI run of commit b449309 (bash .ci/run in a clean clone with an empty HOME,
-3477 s of signoff wall time on 8 cores, exit 0). The converter and the drawn
+CI run of commit 7ca7726 (bash .ci/run in a clean clone with an empty HOME,
+5168 s of signoff wall time on 8 cores, exit 0). The converter and the drawn
 ring end SIGNOFF PASS: every binding row is met at tt_1v80_27c, ss_1v62_m40c
 and ff_1v98_85c, and the two stretch rows are missed.
 
@@ -80,9 +80,11 @@ schematic in LVS.
 Over the operating range the rows do not hold. `make pvt` ran the model
 bench at 45 points of 1.62 to 1.98 V, -40 to 85 C, slow, typical, fast and
 skewed silicon with their resistor corners: 10 points miss the SNDR row (worst
-41.8 dB at ss_1v98_27c), 6 the span (158.9 MHz at ss_1v98_85c), 16 the lowest
+41.8 dB at ss_1v98_27c), 7 the span (158.9 MHz at ss_1v98_85c), 16 the lowest
 frequency (32.2 MHz at ff_1v80_m40c), and the aperture offset reaches
-+0.76 LSB at sf_1v62_m40c (doc/pvt.rst, doc/datasheet.rst). Three of those
++0.76 LSB at sf_1v62_m40c (doc/pvt.rst, doc/datasheet.rst). Six ways of four
+kinds, composed at every grid point, did not meet the grid either
+(doc/design_notes.rst, Operating range and the ways that follow it). Three of those
 points run in CI in signoff/range.toml, which ends SIGNOFF OPEN with its
 misses in signoff/pending:
 

@@ -1,3 +1,4 @@
+import importlib.util
 import os
 
 import numpy as np
@@ -98,11 +99,15 @@ def test_run_at_the_wrong_supply():
         supply.check_supply({"time": np.arange(2.0), "tap_p0": np.zeros(2)}, 1.8)
 
 
-def test_table_lists_failed_runs(tmp_path):
-    import importlib.util
+def supply_table():
     spec = importlib.util.spec_from_file_location("supply_table", os.path.join(ROOT, "tools", "supply_table.py"))
     table = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(table)
+    return table
+
+
+def test_table_lists_failed_runs(tmp_path):
+    table = supply_table()
     good = tmp_path / "tt_1v80_27c" / "spec" / "supply" / "tt_1v80_27c"
     bad = tmp_path / "ss_1v62_m40c" / "spec" / "supply" / "ss_1v62_m40c"
     good.mkdir(parents=True)
@@ -115,10 +120,7 @@ def test_table_lists_failed_runs(tmp_path):
 
 
 def test_table_names_the_commit_of_each_run(tmp_path):
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("supply_table", os.path.join(ROOT, "tools", "supply_table.py"))
-    table = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(table)
+    table = supply_table()
     for group, run in (("tt_1v80_27c", "tt_1v80_27c"), ("ff_1v98_85c", "ff_1v98_85c"),
                        ("mismatch", "tt_1v80_27c_sample_1"), ("mismatch", "tt_1v80_27c_sample_2")):
         (tmp_path / group / "spec" / "supply" / run).mkdir(parents=True)

@@ -23,23 +23,29 @@ def read_shifts(path):
     return [shifts.get(level, "missing") for level in ("-0.4", "+0.0", "+0.4")]
 
 
+def runs_of(folder, group):
+    return sorted(path for path in glob.glob(os.path.join(folder, group, "spec", "supply", "*")) if os.path.isdir(path))
+
+
+def run_name(group, run):
+    return group if os.path.basename(run) == group else f"{group} {os.path.basename(run)}"
+
+
 def rows(folder):
     found = []
     for group in RUNS:
-        runs = sorted(path for path in glob.glob(os.path.join(folder, group, "spec", "supply", "*")) if os.path.isdir(path))
+        runs = runs_of(folder, group)
         if not runs:
             found.append([group, "not run", "not run", "not run"])
-        found += [entry(folder, run) for run in runs]
+        found += [entry(group, run) for run in runs]
     return found
 
 
-def entry(folder, run):
-    group = os.path.relpath(run, folder).split(os.sep)[0]
-    name = group if os.path.basename(run) == group else f"{group} {os.path.basename(run)}"
+def entry(group, run):
     path = os.path.join(run, "supply.txt")
     if os.path.exists(path):
-        return [name, *read_shifts(path)]
-    return [name, "failed", "failed", "failed"]
+        return [run_name(group, run), *read_shifts(path)]
+    return [run_name(group, run), "failed", "failed", "failed"]
 
 
 def table(found):
@@ -64,14 +70,9 @@ def commits(folder):
     A run made again alone is stamped in its own folder after it ends, because signoff empties
     the out folder when it starts.
     """
-    found = {}
-    for group in RUNS:
-        for run in sorted(glob.glob(os.path.join(folder, group, "spec", "supply", "*"))):
-            if os.path.isdir(run):
-                name = entry(folder, run)[0]
-                found[name] = (read_commit(run) or read_commit(os.path.join(folder, group))
-                               or read_commit(folder) or "unknown")
-    return found
+    return {run_name(group, run): (read_commit(run) or read_commit(os.path.join(folder, group))
+                                   or read_commit(folder) or "unknown")
+            for group in RUNS for run in runs_of(folder, group)}
 
 
 def commit_text(folder):

@@ -165,7 +165,7 @@ Performance
 -----------
 
 The table was written by tools/results.py from spec/values.csv of the CI run of
-commit 7ca7726 (bash .ci/run in a clean clone with an empty HOME, 5168 s of
+commit c5a653a (bash .ci/run in a clean clone with an empty HOME, 4915 s of
 signoff wall time on 8 cores).
 
 Every row of the specification is listed at each corner with its worst
@@ -429,7 +429,7 @@ CLK and passes it through the logic's own encoder and phase join. Two noise
 sources are added. Both are estimates from .noise at one operating point,
 because ngspice has no periodic noise analysis, and the one-stage jitter
 estimate overstates the jitter of the running ring (see the design notes).
-The table holds the model bench's figures in the CI run of commit 7ca7726.
+The table holds the model bench's figures in the CI run of commit c5a653a.
 
 .. list-table:: Model bench at each corner (noise figures are estimates)
    :header-rows: 1

@@ -33,8 +33,8 @@ comes from the real-number model on the knots, noise estimates and aperture
 offsets that its bench measured on that netlist at each corner. Each row gives
 its worst figure over the corners, where it was found and its margin to the
 limit. The tables were written by tools/results.py from spec/table.md of the
-CI run of commit 7ca7726 (bash .ci/run in a clean clone with an empty HOME,
-5168 s of signoff wall time on 8 cores, exit 0). The converter and the drawn
+CI run of commit c5a653a (bash .ci/run in a clean clone with an empty HOME,
+4915 s of signoff wall time on 8 cores, exit 0). The converter and the drawn
 ring end SIGNOFF PASS: every binding row is met at tt_1v80_27c, ss_1v62_m40c
 and ff_1v98_85c, and the two stretch rows are missed.
 
@@ -119,8 +119,8 @@ all of the set-up:
 
 | command | what it does |
 |---|---|
-| `make sim` | installs the Python packages, draws the ring, runs the whole converter at tt_1v80_27c under a 5 MHz sine (1053 s of CPU in the run named above) and prints each sample's DOUT and both rings' codes |
-| `make test` | installs the Python packages, runs the unit tests, builds the logic and the ring's layout, then `signoff run` on every configuration in signoff/ (about an hour on 8 cores) |
+| `make sim` | installs the Python packages, draws the ring, runs the whole converter at tt_1v80_27c under a 5 MHz sine (1056 s of CPU in the run named above) and prints each sample's DOUT and both rings' codes |
+| `make test` | installs the Python packages, runs the unit tests, builds the logic and the ring's layout, then `signoff run` on every configuration in signoff/ (58 to 86 minutes on 8 cores in the last three CI runs, with the same figures) |
 
 `signoff` is the project's sign-off tool. Its last line is the verdict, and
 only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that

@@ -473,7 +473,8 @@ the same run. The ring jitter is taken from a .noise run of one stage at the
 mid-scale current. The aperture offset is measured on transistors at the
 fastest and at the slowest ring P of the corner (+0.4 V and -0.4 V), and the
 model samples each ring's falling taps late by the offset taken at that
-ring's frequency, linear between the two ends. The table gives the fast end. At ff_1v98_85c the gain return pair cuts the slope to 61% of what the
+ring's frequency, linear between the two ends. The table gives the fast end.
+At ff_1v98_85c the gain return pair cuts the slope to 61% of what the
 pair alone gives, so every noise source after the load diodes is referred to
 the input through less gain and the input noise rises to 299 uV, which sets
 the SNDR there together with the third harmonic. The plot of SNDR against

@@ -288,7 +288,7 @@ of 8 fixed-seed samples at tt_1v80_27c.
      - 1
      - 
      - 
-   * - Both rings oscillating after the supply ramp, from no initial condition
+   * - Both rings oscillating after the supply ramp, from no initial condition (at zero input)
      - at most 100 ns
      - extracted ring
      - 56.62
@@ -414,6 +414,8 @@ of 8 fixed-seed samples at tt_1v80_27c.
      - 0.9858
      - 0.9965
      - 
+
+Both start-up rows are timed from the end of a supply ramp of 10 ns.
 
 Rows that are not met stand in the project's pending list with their figures
 and reasons, and are listed under Limitations below.
@@ -684,7 +686,9 @@ ring lags its tap crossings by 2 LSB in mismatch sample 6 (limit 2), from the
 flops' setup. The test-mode word at ff_1v98_85c counted 181 edges of ring P
 against 180 in the transient (limit 1 count), where both ends of the window
 pass a synchronizer. The tuning third harmonic at tt_1v80_27c is -53.7 dBc
-against -52.
+against -52. At full-scale input the slower ring runs at the least current
+and starts later than at zero input, reaching the start-up row's 100 ns limit
+at tt_1v80_27c and failing it at ss_1v62_m40c.
 
 Over the operating range the design misses rows at many points (Operating
 range). Heat and high supply compress the tuning, because the floor branch

@@ -372,3 +372,9 @@ the fix that the design carries, and the test or run that covers it.
        and fast silicon.
      - ``make pvt`` at those 12 points, and the grid test of the unit
        tests.
+   * - 34
+     - Start-up was claimed for every input but measured at zero input; at
+       full scale the slower ring starts after 100 ns at ss_1v62_m40c.
+     - minor
+     - Datasheet and README name the input and the miss.
+     - None; startup runs at zero input.

@@ -137,3 +137,32 @@ def test_transistor_figure_of_the_model_bench():
     assert results.source_of({"figure": "model.aperture_offset_lsb"}) == "extracted ring"
     assert results.source_of({"figure": "model.sndr_db"}) == "model"
     assert results.source_of({"figure": "dc.hd3_dbc"}) == "extracted ring"
+
+
+STARTUP = {
+    "ring_startup": {"name": "ring_startup", "figure": "startup.start_ns", "max": 100, "unit": "ns",
+                     "about": "Start-up"},
+    "ring_startup_alone": {"name": "ring_startup_alone", "figure": "startup.start_ns", "max": 100,
+                           "unit": "ns", "about": "Start-up alone"},
+}
+
+
+def test_start_up_row_names_its_input_in_both_tables():
+    values = "row,where,value\nring_startup,ss_1v62_m40c,56.6\nring_startup_alone,ss_1v62_m40c,78.4\n"
+    table = results.corner_table(STARTUP, values)
+    assert cells(table, "Start-up (at zero input)")[:3] == ["at most 100 ns", "extracted ring", "56.6"]
+    assert cells(table, "Start-up alone")[:3] == ["at most 100 ns", "extracted ring", "78.4"]
+    assert "Start-up alone (" not in table
+    text = results.table(results.read_rows(
+        "| Row | Limit | Worst | Unit | Where | Status |\n|---|---|---|---|---|---|\n"
+        "| Start-up | at most 100 | 56.6 | ns | ss_1v62_m40c | met |\n"
+        "| Start-up alone | at most 100 | 78.4 | ns | ss_1v62_m40c | met |\n"), STARTUP)
+    assert "| Start-up (at zero input) | at most 100 | 56.6 | ns | ss_1v62_m40c |" in text
+    assert "| Start-up alone | at most 100 | 78.4 | ns | ss_1v62_m40c |" in text
+
+
+def test_start_up_input_is_that_of_the_converter_configuration():
+    root = os.path.dirname(os.path.dirname(__file__))
+    rows = results.read_rows_of(os.path.join(root, "signoff", "catro.toml"))
+    assert rows["ring_startup"]["figure"] == "startup.start_ns"
+    assert set(results.CONDITIONS) <= set(rows)

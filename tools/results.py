@@ -72,14 +72,16 @@ def table(rows, config_rows=None, source=None):
         out = ["| Row | Limit | Worst | Unit | Where | Margin | Status |", "|---|---|---|---|---|---|---|"]
     else:
         out = ["| Row | Limit | Worst | Unit | Where | Source | Margin | Status |", "|---|---|---|---|---|---|---|---|"]
-        by_about = {row.get("about", name): row for name, row in config_rows.items()}
+        by_about = {row.get("about", name): name for name, row in config_rows.items()}
     for row in rows:
         where = row.get("Where", "")
         cells = [row["Row"], row["Limit"], row["Worst"], row["Unit"], where]
         if config_rows is not None:
             if row["Row"] not in by_about:
                 raise TableError(f"row '{row['Row']}' is not in the configuration")
-            config_row = by_about[row["Row"]]
+            name = by_about[row["Row"]]
+            config_row = config_rows[name]
+            cells[0] = label(row["Row"], name)
             if bench_of(config_row) in ONE_RUN and where:
                 cells[-1] = ONE_RUN_COLUMN
             cells.append(source or source_of(config_row))
@@ -105,9 +107,19 @@ FIGURE_SOURCES = {
     "model.aperture_offset_slow_lsb": TRANSISTORS,
 }
 
+# the input of a row that its locked text does not name, by row name
+CONDITIONS = {
+    "ring_startup": "at zero input",
+}
+
 # benches that run once, which signoff files under the typical corner
 ONE_RUN = ("logic", "flow")
 ONE_RUN_COLUMN = "one run"
+
+
+def label(about, name):
+    """A row's text with the input that it is measured at, where the text does not name it."""
+    return f"{about} ({CONDITIONS[name]})" if name in CONDITIONS else about
 
 
 def bench_of(row):
@@ -174,7 +186,7 @@ def corner_table(rows, text, source=None):
             values = found.get(name, {}).get(corner)
             cells.append(f"{worst(values, row):.4g}" if values else "")
         stretch = " (stretch)" if row.get("stretch") else ""
-        out += [f"   * - {row.get('about', name)}{stretch}", f"     - {limit} {unit}".rstrip(),
+        out += [f"   * - {label(row.get('about', name), name)}{stretch}", f"     - {limit} {unit}".rstrip(),
                 f"     - {source or source_of(row)}"] + [f"     - {cell}" for cell in cells]
     return "\n".join(out)
 

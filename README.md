@@ -54,7 +54,7 @@ and ff_1v98_85c, and the two stretch rows are missed.
 | Samples flagged as garbled by the encoder (transistors) | at most 0 | 0 |  | tt_1v80_27c | extracted ring | +0 | met on the schematic |
 | Supply current of transconductor, rings, buffers, samplers and counters | at most 1.5 | 1.2792 | mA | tt_1v80_27c | extracted ring | +0.221 mA (+15%) | met on the schematic |
 | Each ring's output code against its own tap crossings under a sine input (transistors) | at most 4 | 1 | LSB | tt_1v80_27c | extracted ring | +3 LSB (+75%) | met on the schematic |
-| Both rings oscillating after the supply ramp, from no initial condition | at most 100 | 56.617 | ns | ss_1v62_m40c | extracted ring | +43.4 ns (+43%) | met on the schematic |
+| Both rings oscillating after the supply ramp, from no initial condition (at zero input) | at most 100 | 56.617 | ns | ss_1v62_m40c | extracted ring | +43.4 ns (+43%) | met on the schematic |
 | Test-mode word over a 128-clock window against the edges counted in the same transient | at most 1 | 1 |  | ff_1v98_85c | extracted ring | +0 (+0%) | met on the schematic |
 | Self-checking logic bench around the model, with the encoder cases | at most 0 | 0 |  | one run | logic in Icarus | +0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | one run | logic in Icarus | +0 | met |
@@ -76,6 +76,10 @@ and ff_1v98_85c, and the two stretch rows are missed.
 The last two rows are the drawn ring alone (signoff/ring.toml), which also
 passes DRC in the kit's KLayout deck and Magic's full rules and matches its
 schematic in LVS.
+
+At full-scale input the slower ring runs at the least current and starts
+later than at zero input: it reaches the start-up row's 100 ns limit at
+tt_1v80_27c and fails it at ss_1v62_m40c (datasheet, Limitations).
 
 Over the operating range the rows do not hold. `make pvt` ran the model
 bench at 45 points of 1.62 to 1.98 V, -40 to 85 C, slow, typical, fast and
@@ -155,7 +159,7 @@ nodes.
 | bench | blocks | what it prints | step |
 |---|---|---|---|
 | span | gm, rings, samplers | span, lowest, highest and zero-input frequency of each ring from all 30 tap crossings a period, least starving current | 20 ps |
-| startup | gm, rings, tap loads | time from the end of a supply ramp until both rings run steadily, and each ring's mode (15 times the delay from T0 to T2 over the period) | 20 ps |
+| startup | gm, rings, tap loads | at zero input, time from the end of a 10 ns supply ramp until both rings run steadily, and each ring's mode (15 times the delay from T0 to T2 over the period) | 20 ps |
 | bubbles | gm, rings, samplers, logic | encoded phase against the taps' own crossings and both rings' frequencies, 8 mismatch samples at +0.4 V | 20 ps |
 | dc | tuning knots, then the whole converter at five levels, then the model on those knots at the same levels | harmonics of fP - fN at 200 mV peak from the knots, each ring's code against its own crossings over 32 samples, garbled samples, supply current, mean code of model against transistors | 10 ps knots, 20 ps levels |
 | sine | whole converter, 5 MHz at -1 dBFS | each ring's code against its own crossings | 20 ps |

@@ -124,7 +124,7 @@ all of the set-up:
 | command | what it does |
 |---|---|
 | `make sim` | installs the Python packages, draws the ring, runs the whole converter at tt_1v80_27c under a 5 MHz sine (1056 s of CPU in the run named above) and prints each sample's DOUT and both rings' codes |
-| `make test` | installs the Python packages, runs the unit tests, builds the logic and the ring's layout, then `signoff run` on every configuration in signoff/ (58 to 86 minutes on 8 cores in the last three CI runs, with the same figures) |
+| `make test` | installs the Python packages, runs the unit tests, builds the logic and the ring's layout, then `signoff run` on every configuration in signoff/ (58 to 91 minutes of signoff wall time on 8 cores in the last four CI runs, with the same figures) |
 
 `signoff` is the project's sign-off tool. Its last line is the verdict, and
 only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
